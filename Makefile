@@ -1,0 +1,43 @@
+# ===========================================================================
+# Makefile    Dalquad: generated views, tests and sign-off
+# ===========================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all views test pytest signoff typical clean
+
+all: views
+
+# ---------------------------------------------------------------------------
+# Generated views
+# ---------------------------------------------------------------------------
+
+views: build/sequencer/sequencer.sp
+
+build/sequencer/sequencer.sp: rtl/sequencer.sv scripts/sequencer_netlist.py
+	$(PYTHON) scripts/sequencer_netlist.py --source $< --out $@
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+test: views pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q measure
+
+signoff: views
+	@set -e; for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config; \
+	done
+
+# whole circuit at the typical corner
+typical: views
+	$(SIGNOFF) sim signoff/dalquad.toml step function --corner tt --samples 0
+
+clean:
+	rm -rf build

@@ -1,0 +1,90 @@
+# ===========================================================================
+# filter.py    sampled filter output: step, tones and harmonics
+# ===========================================================================
+
+import numpy as np
+
+from .waveform import MeasureError, crossings, sample
+
+CLOCK_HZ = 20e6
+HOLD_S = 2e-9
+
+
+def adc_samples(wave, positive="v(adcp)", negative="v(adcn)"):
+    """The differential value that the bench's ADC holds after each falling clock edge, with the edge times."""
+    clock = wave["v(clk)"]
+    if np.ptp(clock) < 0.5:
+        raise MeasureError("the clock does not toggle")
+    edges = crossings(wave["time"], clock, (clock.max() + clock.min()) / 2, rising=False)
+    if edges.size < 2:
+        raise MeasureError("the clock has fewer than two falling edges")
+    instants = edges + HOLD_S
+    instants = instants[instants <= wave["time"][-1]]
+    held = sample(wave["time"], wave[positive], instants) - sample(wave["time"], wave[negative], instants)
+    return edges[: instants.size], held
+
+
+def response(impulse, frequency, clock=CLOCK_HZ):
+    """DTFT of a sampled impulse response at the given frequencies."""
+    n = np.arange(len(impulse))
+    return np.exp(-2j * np.pi * np.outer(np.atleast_1d(frequency), n) / clock) @ impulse
+
+
+def cutoff_hz(impulse, clock=CLOCK_HZ):
+    """First frequency at which the response falls 3.01 dB under its DC value."""
+    impulse = np.asarray(impulse, dtype=float)
+    dc = abs(response(impulse, 0.0, clock)[0])
+    if dc < 1e-12 * max(1.0, np.abs(impulse).max()):
+        raise MeasureError("the step response has no DC gain")
+    target = dc / np.sqrt(2)
+    grid = np.linspace(0, clock / 2, 4001)
+    below = np.flatnonzero(np.abs(response(impulse, grid, clock)) < target)
+    if below.size == 0:
+        raise MeasureError("the response never falls 3 dB below its DC value")
+    low, high = grid[below[0] - 1], grid[below[0]]
+    for _ in range(60):
+        middle = (low + high) / 2
+        if abs(response(impulse, middle, clock)[0]) < target:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def step_figures(output, stimulus, settle=8, clock=CLOCK_HZ):
+    """Gain in dB and cutoff in Hz from held output and input samples around one input step.
+
+    Both come from the DTFT of the first difference of the output, taken from the last sample
+    before the step to the end of the record; the gain is its value at DC."""
+    output, stimulus = np.asarray(output, dtype=float), np.asarray(stimulus, dtype=float)
+    if output.shape != stimulus.shape:
+        raise MeasureError("output and input have different numbers of samples")
+    jumps = np.flatnonzero(np.abs(np.diff(stimulus)) > 0.5 * np.ptp(stimulus))
+    if jumps.size != 1:
+        raise MeasureError(f"the input holds {jumps.size} steps, not one")
+    first = jumps[0] + 1
+    if first < settle or len(output) - first < 3 * settle:
+        raise MeasureError("too few samples before or after the step")
+    step_in = stimulus[first:].mean() - stimulus[first - settle:first].mean()
+    impulse = np.diff(output[first - 1:])
+    step_out = impulse.sum()
+    if abs(step_in) < 1e-6 or step_out / step_in <= 0:
+        raise MeasureError(f"the output moved {step_out:.4g} V for an input step of {step_in:.4g} V")
+    return 20 * np.log10(step_out / step_in), cutoff_hz(impulse, clock)
+
+
+def tone(samples, cycles):
+    """Amplitude of the component that makes exactly the given cycles in the record."""
+    samples = np.asarray(samples, dtype=float)
+    spectrum = np.fft.rfft(samples - samples.mean())
+    if cycles <= 0 or cycles >= len(spectrum) - 1:
+        raise MeasureError(f"{cycles} cycles do not fit a record of {len(samples)} samples")
+    return 2 * abs(spectrum[cycles]) / len(samples)
+
+
+def harmonic_dbc(samples, cycles, order):
+    """Level of a harmonic against the fundamental, for a tone of a whole number of cycles."""
+    fundamental = tone(samples, cycles)
+    if fundamental <= 0:
+        raise MeasureError("the record holds no fundamental")
+    return 20 * np.log10(max(tone(samples, order * cycles), 1e-15) / fundamental)

@@ -1,0 +1,53 @@
+# ===========================================================================
+# tones.py    distortion and function benches: held samples of tones
+# ===========================================================================
+
+import numpy as np
+
+from .filter import CLOCK_HZ, adc_samples, harmonic_dbc, tone
+from .waveform import MeasureError, crossings, main, read, run_folder
+
+RECORD = 128
+
+
+def release_time(wave):
+    """When ready rises, which is when the integrators are released."""
+    ready = wave["v(ready)"]
+    if np.ptp(ready) < 0.5:
+        raise MeasureError("ready never rises")
+    rises = crossings(wave["time"], ready, (ready.max() + ready.min()) / 2, rising=True)
+    if rises.size != 1:
+        raise MeasureError(f"ready rises {rises.size} times")
+    return rises[0]
+
+
+def record_after(wave, start, length=RECORD):
+    """The first length held samples whose falling clock edge is at or after start."""
+    edges, held = adc_samples(wave)
+    first = np.searchsorted(edges, start)
+    if first + length > edges.size:
+        raise MeasureError(f"the run holds {edges.size - first} samples after {start * 1e6:.3f} us, not {length}")
+    return edges[first:first + length], held[first:first + length]
+
+
+def distortion():
+    wave = read(run_folder() / "distortion.txt", ["v(clk)", "v(adcp)", "v(adcn)", "v(ready)"])
+    _, samples = record_after(wave, release_time(wave) + 2e-6)
+    return {"hd3_dbc": harmonic_dbc(samples, 2, 3), "hd2_dbc": harmonic_dbc(samples, 2, 2),
+            "out_mvppd": 2e3 * tone(samples, 2)}
+
+
+def function():
+    wave = read(run_folder() / "function.txt", ["v(clk)", "v(adcp)", "v(adcn)", "v(ready)", "v(vdd)", "isupply"])
+    edges, samples = record_after(wave, release_time(wave) + 1e-6)
+    low, high = tone(samples, 1), tone(samples, 26)
+    if high <= 0:
+        raise MeasureError("the stopband tone is absent from the record")
+    window = (wave["time"] >= edges[0]) & (wave["time"] < edges[0] + RECORD / CLOCK_HZ)
+    power = np.trapezoid((wave["isupply"] * wave["v(vdd)"])[window], wave["time"][window]) / np.ptp(wave["time"][window])
+    return {"rejection_db": 20 * np.log10(low / high), "passband_mvppd": 2e3 * low, "active_mw": power * 1e3}
+
+
+if __name__ == "__main__":
+    import sys
+    main({"distortion": distortion, "function": function}[sys.argv[1]])

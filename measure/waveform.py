@@ -1,0 +1,83 @@
+# ===========================================================================
+# waveform.py    reading ngspice waveform files and sampling them
+# ===========================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform is missing, garbled or does not hold what was measured."""
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def read(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns {name: array} for time and each requested vector, in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no data")
+    header = [word.lower() for word in lines[0].split()]
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path} has a line that is not numbers: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path} has {data.shape[-1] if data.ndim == 2 else 0} columns under {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    columns = {name: data[:, index] for index, name in enumerate(header)}
+    wanted = ["time", *[name.lower() for name in names]]
+    if missing := [name for name in wanted if name not in columns]:
+        raise MeasureError(f"{path} lacks {', '.join(missing)} (it has {', '.join(header)})")
+    time = columns["time"]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: columns[name] for name in wanted}
+
+
+def crossings(time, signal, level, rising):
+    """Times at which the signal crosses the level in one direction, interpolated."""
+    above = signal > level
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    edges = edges[above[edges + 1] == rising]
+    share = (level - signal[edges]) / (signal[edges + 1] - signal[edges])
+    return time[edges] + share * (time[edges + 1] - time[edges])
+
+
+def sample(time, signal, instants):
+    """The signal at each instant, interpolated; every instant must lie inside the record."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError("a sampling instant lies outside the record")
+    return np.interp(instants, time, signal)
+
+
+def report(figures):
+    """Print figures as signoff reads them, one 'name = value' a line."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+def main(measure):
+    """Run a bench's measurement, and exit non-zero with the reason if it cannot be made."""
+    try:
+        report(measure())
+    except MeasureError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)
