@@ -10,6 +10,7 @@
 vplus    inps  0 sin({vin_cm} {amplitude} {tone})
 vminus   inns  0 sin({vin_cm} {-amplitude} {tone})
 
+.option klu
 .tran 0.5n {stop}
 .control
 save v(clk) v(adcp) v(adcn) v(ready)

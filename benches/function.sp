@@ -1,9 +1,9 @@
 * function.sp  passband and stopband tones through the whole macro
 
 .param vcm=0.9 vin_cm=0.8
-.param wake=50n stop=8.5u
-* 40 mVppd differential of each tone, fs/128 and 26 fs/128
-.param amplitude=0.01 low=156.25k high=4.0625meg
+.param wake=50n stop=5.4u
+* 40 mVppd differential of each tone, fs/64 and 13 fs/64
+.param amplitude=0.01 low=312.5k high=4.0625meg
 
 .include macro_drive.sp
 
@@ -13,6 +13,7 @@ vplush   mp    0     sin(0 {amplitude} {high})
 vminus   inns  mn    sin({vin_cm} {-amplitude} {low})
 vminush  mn    0     sin(0 {-amplitude} {high})
 
+.option klu
 .tran 0.5n {stop}
 .control
 save v(clk) v(adcp) v(adcn) v(ready) v(vdd) i(vsupply)

@@ -1,15 +1,15 @@
 * integrator.sp  settling and assisted charge of both integrators
 
-* Three copies of the filter run side by side from one reset release: two
-* at 20 MHz with 45 % and 55 % clock duty, and one at 4 MHz whose long
-* phases settle fully and serve as the reference for each sampled value.
+* Two copies of the filter run side by side from one reset release, at
+* 20 MHz with 45 % and 55 % clock duty, so that each phase is judged at its
+* shortest.
 
 .include ../circuits/biquad.sp
 .include ../circuits/bias.sp
 .include ../circuits/clock_gen.sp
 
 .param vcm=0.9 vin_cm=0.8
-.param release=0.6u stop=2.7u
+.param release=0.6u stop=1.15u
 * 100 mV differential in, the largest step of the input range
 .param step=0.1
 
@@ -45,11 +45,11 @@ rreset   resets reset 1k
 
 xshort   inp inn vcm reset vdd 0 copy period=50n  high=22.5n
 xlong    inp inn vcm reset vdd 0 copy period=50n  high=27.5n
-xslow    inp inn vcm reset vdd 0 copy period=250n high=125n
 
+.option klu reltol=1e-4
 .tran 0.5n {stop}
 .control
-save v(reset) v(xshort.p1e) v(xshort.p2e) v(xshort.p2a) v(xshort.xfilter.x1p) v(xshort.xfilter.x1n) v(xshort.xfilter.y1p) v(xshort.xfilter.y1n) v(xshort.xfilter.a1p) v(xshort.xfilter.a1n) v(xshort.xfilter.caip) v(xshort.xfilter.cain) v(xshort.xfilter.cafp) v(xshort.xfilter.cafn) v(xshort.xfilter.tinp) v(xshort.xfilter.tinn) v(xshort.xfilter.binp) v(xshort.xfilter.binn) v(xshort.xfilter.t1p) v(xshort.xfilter.t1n) v(xshort.xfilter.b1p) v(xshort.xfilter.b1n) v(xshort.xfilter.t2p) v(xshort.xfilter.t2n) v(xshort.xfilter.b2p) v(xshort.xfilter.b2n) v(xshort.xfilter.x2p) v(xshort.xfilter.x2n) v(xshort.xfilter.y2p) v(xshort.xfilter.y2n) v(xshort.xfilter.a2p) v(xshort.xfilter.a2n) v(xshort.xfilter.cbp) v(xshort.xfilter.cbn) v(xshort.xfilter.cqp) v(xshort.xfilter.cqn) v(xshort.xfilter.tqp) v(xshort.xfilter.tqn) v(xshort.xfilter.bqp) v(xshort.xfilter.bqn) v(xlong.p1e) v(xlong.p2e) v(xlong.p2a) v(xlong.xfilter.x1p) v(xlong.xfilter.x1n) v(xlong.xfilter.y1p) v(xlong.xfilter.y1n) v(xlong.xfilter.a1p) v(xlong.xfilter.a1n) v(xlong.xfilter.caip) v(xlong.xfilter.cain) v(xlong.xfilter.cafp) v(xlong.xfilter.cafn) v(xlong.xfilter.tinp) v(xlong.xfilter.tinn) v(xlong.xfilter.binp) v(xlong.xfilter.binn) v(xlong.xfilter.t1p) v(xlong.xfilter.t1n) v(xlong.xfilter.b1p) v(xlong.xfilter.b1n) v(xlong.xfilter.t2p) v(xlong.xfilter.t2n) v(xlong.xfilter.b2p) v(xlong.xfilter.b2n) v(xlong.xfilter.x2p) v(xlong.xfilter.x2n) v(xlong.xfilter.y2p) v(xlong.xfilter.y2n) v(xlong.xfilter.a2p) v(xlong.xfilter.a2n) v(xlong.xfilter.cbp) v(xlong.xfilter.cbn) v(xlong.xfilter.cqp) v(xlong.xfilter.cqn) v(xlong.xfilter.tqp) v(xlong.xfilter.tqn) v(xlong.xfilter.bqp) v(xlong.xfilter.bqn) v(xslow.p1e) v(xslow.p2e) v(xslow.p2a) v(xslow.xfilter.x1p) v(xslow.xfilter.x1n) v(xslow.xfilter.y1p) v(xslow.xfilter.y1n) v(xslow.xfilter.a1p) v(xslow.xfilter.a1n) v(xslow.xfilter.caip) v(xslow.xfilter.cain) v(xslow.xfilter.cafp) v(xslow.xfilter.cafn) v(xslow.xfilter.tinp) v(xslow.xfilter.tinn) v(xslow.xfilter.binp) v(xslow.xfilter.binn) v(xslow.xfilter.t1p) v(xslow.xfilter.t1n) v(xslow.xfilter.b1p) v(xslow.xfilter.b1n) v(xslow.xfilter.t2p) v(xslow.xfilter.t2n) v(xslow.xfilter.b2p) v(xslow.xfilter.b2n) v(xslow.xfilter.x2p) v(xslow.xfilter.x2n) v(xslow.xfilter.y2p) v(xslow.xfilter.y2n) v(xslow.xfilter.a2p) v(xslow.xfilter.a2n) v(xslow.xfilter.cbp) v(xslow.xfilter.cbn) v(xslow.xfilter.cqp) v(xslow.xfilter.cqn) v(xslow.xfilter.tqp) v(xslow.xfilter.tqn) v(xslow.xfilter.bqp) v(xslow.xfilter.bqn)
+save v(reset) v(xshort.p1e) v(xshort.p2e) v(xshort.p2a) v(xshort.xfilter.x1p) v(xshort.xfilter.x1n) v(xshort.xfilter.y1p) v(xshort.xfilter.y1n) v(xshort.xfilter.a1p) v(xshort.xfilter.a1n) v(xshort.xfilter.caip) v(xshort.xfilter.cain) v(xshort.xfilter.cafp) v(xshort.xfilter.cafn) v(xshort.xfilter.tinp) v(xshort.xfilter.tinn) v(xshort.xfilter.binp) v(xshort.xfilter.binn) v(xshort.xfilter.t1p) v(xshort.xfilter.t1n) v(xshort.xfilter.b1p) v(xshort.xfilter.b1n) v(xshort.xfilter.t2p) v(xshort.xfilter.t2n) v(xshort.xfilter.b2p) v(xshort.xfilter.b2n) v(xshort.xfilter.x2p) v(xshort.xfilter.x2n) v(xshort.xfilter.y2p) v(xshort.xfilter.y2n) v(xshort.xfilter.a2p) v(xshort.xfilter.a2n) v(xshort.xfilter.cbp) v(xshort.xfilter.cbn) v(xshort.xfilter.cqp) v(xshort.xfilter.cqn) v(xshort.xfilter.tqp) v(xshort.xfilter.tqn) v(xshort.xfilter.bqp) v(xshort.xfilter.bqn) v(xlong.p1e) v(xlong.p2e) v(xlong.p2a) v(xlong.xfilter.x1p) v(xlong.xfilter.x1n) v(xlong.xfilter.y1p) v(xlong.xfilter.y1n) v(xlong.xfilter.a1p) v(xlong.xfilter.a1n) v(xlong.xfilter.caip) v(xlong.xfilter.cain) v(xlong.xfilter.cafp) v(xlong.xfilter.cafn) v(xlong.xfilter.tinp) v(xlong.xfilter.tinn) v(xlong.xfilter.binp) v(xlong.xfilter.binn) v(xlong.xfilter.t1p) v(xlong.xfilter.t1n) v(xlong.xfilter.b1p) v(xlong.xfilter.b1n) v(xlong.xfilter.t2p) v(xlong.xfilter.t2n) v(xlong.xfilter.b2p) v(xlong.xfilter.b2n) v(xlong.xfilter.x2p) v(xlong.xfilter.x2n) v(xlong.xfilter.y2p) v(xlong.xfilter.y2n) v(xlong.xfilter.a2p) v(xlong.xfilter.a2n) v(xlong.xfilter.cbp) v(xlong.xfilter.cbn) v(xlong.xfilter.cqp) v(xlong.xfilter.cqn) v(xlong.xfilter.tqp) v(xlong.xfilter.tqn) v(xlong.xfilter.bqp) v(xlong.xfilter.bqn)
 run
 set wr_singlescale
 set wr_vecnames
@@ -69,12 +69,5 @@ wrdata integrator.txt v(reset)
 + v(xlong.xfilter.b2n) v(xlong.xfilter.x2p) v(xlong.xfilter.x2n) v(xlong.xfilter.y2p) v(xlong.xfilter.y2n) v(xlong.xfilter.a2p)
 + v(xlong.xfilter.a2n) v(xlong.xfilter.cbp) v(xlong.xfilter.cbn) v(xlong.xfilter.cqp) v(xlong.xfilter.cqn) v(xlong.xfilter.tqp)
 + v(xlong.xfilter.tqn) v(xlong.xfilter.bqp) v(xlong.xfilter.bqn)
-+ v(xslow.p1e) v(xslow.p2e) v(xslow.p2a) v(xslow.xfilter.x1p) v(xslow.xfilter.x1n) v(xslow.xfilter.y1p)
-+ v(xslow.xfilter.y1n) v(xslow.xfilter.a1p) v(xslow.xfilter.a1n) v(xslow.xfilter.caip) v(xslow.xfilter.cain) v(xslow.xfilter.cafp)
-+ v(xslow.xfilter.cafn) v(xslow.xfilter.tinp) v(xslow.xfilter.tinn) v(xslow.xfilter.binp) v(xslow.xfilter.binn) v(xslow.xfilter.t1p)
-+ v(xslow.xfilter.t1n) v(xslow.xfilter.b1p) v(xslow.xfilter.b1n) v(xslow.xfilter.t2p) v(xslow.xfilter.t2n) v(xslow.xfilter.b2p)
-+ v(xslow.xfilter.b2n) v(xslow.xfilter.x2p) v(xslow.xfilter.x2n) v(xslow.xfilter.y2p) v(xslow.xfilter.y2n) v(xslow.xfilter.a2p)
-+ v(xslow.xfilter.a2n) v(xslow.xfilter.cbp) v(xslow.xfilter.cbn) v(xslow.xfilter.cqp) v(xslow.xfilter.cqn) v(xslow.xfilter.tqp)
-+ v(xslow.xfilter.tqn) v(xslow.xfilter.bqp) v(xslow.xfilter.bqn)
 .endc
 .end

@@ -9,6 +9,7 @@
 vplus    inps  0 pwl(0 {vin_cm-0.025} {step_at} {vin_cm-0.025} {step_at+1n} {vin_cm+0.025})
 vminus   inns  0 pwl(0 {vin_cm+0.025} {step_at} {vin_cm+0.025} {step_at+1n} {vin_cm-0.025})
 
+.option klu
 .tran 0.5n {stop}
 .control
 save v(clk) v(adcp) v(adcn) v(inp) v(inn)

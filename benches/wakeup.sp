@@ -8,6 +8,7 @@
 vplus    inps  0     {vin_cm+0.05}
 vminus   inns  0     {vin_cm-0.05}
 
+.option klu
 .tran 0.5n {stop}
 .control
 save v(clk) v(adcp) v(adcn) v(ready) v(pd) v(vcm) i(vsupply)

@@ -106,6 +106,15 @@ xsinkn   sinkn  cmfb   vss    vss  sky130_fd_pr__nfet_01v8     w=25     l=1    n
 xsinkp   sinkp  cmfb   vss    vss  sky130_fd_pr__nfet_01v8     w=25     l=1    nf=8  ad=3.625  as=4.531  pd=27.32  ps=34.15
 
 * --------------------------------------------------------------------------
+* Output compensation
+* --------------------------------------------------------------------------
+* 0.25 pF a side: in p1pc the first OTA's output is almost unloaded, because
+* C2 hangs on the follower, and the loop crossed at 400 to 550 MHz with
+* 54 to 56 deg. The extra load costs about 8 % of GBW into the ADC.
+xcop     outp   vss    sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcon     outn   vss    sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* --------------------------------------------------------------------------
 * Switched-capacitor CMFB
 * --------------------------------------------------------------------------
 

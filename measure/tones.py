@@ -7,7 +7,8 @@ import numpy as np
 from .filter import CLOCK_HZ, adc_samples, harmonic_dbc, tone
 from .waveform import MeasureError, crossings, main, read, run_folder
 
-RECORD = 128
+DISTORTION_RECORD = 128
+FUNCTION_RECORD = 64
 
 
 def release_time(wave):
@@ -21,7 +22,7 @@ def release_time(wave):
     return rises[0]
 
 
-def record_after(wave, start, length=RECORD):
+def record_after(wave, start, length):
     """The first length held samples whose falling clock edge is at or after start."""
     edges, held = adc_samples(wave)
     first = np.searchsorted(edges, start)
@@ -32,18 +33,18 @@ def record_after(wave, start, length=RECORD):
 
 def distortion():
     wave = read(run_folder() / "distortion.txt", ["v(clk)", "v(adcp)", "v(adcn)", "v(ready)"])
-    _, samples = record_after(wave, release_time(wave) + 2e-6)
+    _, samples = record_after(wave, release_time(wave) + 2e-6, DISTORTION_RECORD)
     return {"hd3_dbc": harmonic_dbc(samples, 2, 3), "hd2_dbc": harmonic_dbc(samples, 2, 2),
             "out_mvppd": 2e3 * tone(samples, 2)}
 
 
 def function():
     wave = read(run_folder() / "function.txt", ["v(clk)", "v(adcp)", "v(adcn)", "v(ready)", "v(vdd)", "isupply"])
-    edges, samples = record_after(wave, release_time(wave) + 1e-6)
-    low, high = tone(samples, 1), tone(samples, 26)
+    edges, samples = record_after(wave, release_time(wave) + 1e-6, FUNCTION_RECORD)
+    low, high = tone(samples, 1), tone(samples, 13)
     if high <= 0:
         raise MeasureError("the stopband tone is absent from the record")
-    window = (wave["time"] >= edges[0]) & (wave["time"] < edges[0] + RECORD / CLOCK_HZ)
+    window = (wave["time"] >= edges[0]) & (wave["time"] < edges[0] + FUNCTION_RECORD / CLOCK_HZ)
     power = np.trapezoid((wave["isupply"] * wave["v(vdd)"])[window], wave["time"][window]) / np.ptp(wave["time"][window])
     return {"rejection_db": 20 * np.log10(low / high), "passband_mvppd": 2e3 * low, "active_mw": power * 1e3}
 

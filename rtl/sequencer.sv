@@ -34,7 +34,7 @@ module sequencer (
     logic released;
     always_ff @(posedge clk_run or posedge pd)
         if (pd) released <= 1'b0;
-        else    released <= (count == RELEASE_COUNT - 5'd1) || released;
+        else    released <= (count == RELEASE_COUNT) || released;
 
     // Clock gate opens at a count of 16
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
