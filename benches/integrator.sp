@@ -16,9 +16,16 @@
 * --------------------------------------------------------------------------
 * Copy of the filter with its own bias, clock generator and ADC load
 * --------------------------------------------------------------------------
-.subckt copy inp inn vcm reset vdd vss period=50n high=22.5n
+.subckt copy inps inns vcms reset vdd vss period=50n high=22.5n
 vclock   clks  vss   pulse(0 {vdd} 0 1n 1n {high-1n} {period})
 rclock   clks  clk   50
+* own source resistors and vcm decoupling, as on the macro, so that the
+* copies do not kick each other through shared nodes
+rcommon  vcms  vcm   100
+rplus    inps  inp   100
+rminus   inns  inn   100
+xdec1    vcm   vss   vss   cap_32
+xdec2    vcm   vss   vss   cap_32
 xbias    vss ibm1 ibm2 iba1 iba2 iba3 iba4 vdd vss bias
 xclock   clk reset p1 p1b p2 p2b p1e p1eb p2e p2eb p1pc p1pcb p1m p1mb
 +        p2a p2ab rst rstb vdd vss clock_gen
@@ -35,16 +42,13 @@ xadcn    outn  vss   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * --------------------------------------------------------------------------
 vsupply  vdd   0     {vdd}
 vcommon  vcms  0     {vcm}
-rcommon  vcms  vcm   100
 vplus    inps  0     {vin_cm+step/2}
 vminus   inns  0     {vin_cm-step/2}
-rplus    inps  inp   100
-rminus   inns  inn   100
 vreset   resets 0    pwl(0 {vdd} {release} {vdd} {release+1n} 0)
 rreset   resets reset 1k
 
-xshort   inp inn vcm reset vdd 0 copy period=50n  high=22.5n
-xlong    inp inn vcm reset vdd 0 copy period=50n  high=27.5n
+xshort   inps inns vcms reset vdd 0 copy period=50n  high=22.5n
+xlong    inps inns vcms reset vdd 0 copy period=50n  high=27.5n
 
 .option klu reltol=1e-4
 .tran 0.5n {stop}

@@ -53,3 +53,17 @@ delay cells hold many parallel fingers, and a transient of the generator
 alone cost about 25 s of CPU per simulated microsecond. It was rewritten in
 plain static CMOS, one device per position, with long-channel inverter pairs
 as delays.
+
+3. Sequencer
+============
+
+3.1 Counts skipped at ff and 125 C
+----------------------------------
+
+The supply-ramp bench of the sequencer, at transistor level from the kit's
+cell netlists, ungated the clock after 16 cycles instead of 18 at ff_hot,
+and ready never rose: the counter jumped from 9 to 12 and from 17 to 20.
+The synthesised gate that stops the clock (a nor2b_1) drove all nine clock
+pins, and its slow edge let the counter's fast paths race the clock. A kit
+clock buffer (clkbuf_4) now drives the flops and the clock gate, and the
+bench counts 18 and 20 cycles at tt, ss_cold and ff_hot.

@@ -25,6 +25,10 @@ UNITS = {"cin": 20, "c1": 5, "cint": 30, "c2": 14, "cq": 13,
 # top-plate switches and the wire, an estimate
 PARASITIC_UNITS = 5.5
 COPIES = ("xshort", "xlong")
+# Sampled plates are read this long before the p1e edge crosses mid-supply,
+# where the top-plate switch has just opened; at the crossing itself its
+# charge injection already moves the plates.
+SAMPLE_LEAD_S = 0.3e-9
 CYCLES = 8
 NODES = ("x1 y1 a1 cai caf tin bin t1 b1 t2 b2 x2 y2 a2 cb cq tq bq").split()
 
@@ -123,8 +127,8 @@ def cycles(wave, copy, release, count=CYCLES):
         "p2_2": p2_error(d("x2", end), d("x2", next_start), d("y2", end), d("y2", end) - d("y2", start),
                          units["c2"] + units["cq"]),
         # C2 samples y1, CQ samples y2 crossed, at the p1e edge after each transfer
-        "p1_2": p1_errors(across("b2", "t2", next_start), d("y1", end)),
-        "p1_q": p1_errors(across("bq", "tq", next_start), -d("y2", end)),
+        "p1_2": p1_errors(across("b2", "t2", next_start - SAMPLE_LEAD_S), d("y1", end)),
+        "p1_q": p1_errors(across("bq", "tq", next_start - SAMPLE_LEAD_S), -d("y2", end)),
         "assist1": units["ca1_in"] * (across("a1", "cai", on) - across("a1", "cai", off))
         + units["ca1_fb"] * (across("a1", "caf", on) - across("a1", "caf", off)),
         "taken1": units["cint"] * (across("y1", "x1", end) - across("y1", "x1", start)),

@@ -12,9 +12,15 @@ module sequencer (
 
     localparam logic [4:0] RELEASE_COUNT = 5'd18;
 
-    // Clock stopped ahead of every flop, so nothing toggles in power-down
-    logic clk_run;
-    assign clk_run = clk & ~pd;
+    // Clock stopped ahead of every flop, so nothing toggles in power-down.
+    // A clock buffer drives the flops: from the gate alone the edge was slow
+    // enough at ff and 125 C for the counter to skip counts.
+    logic clk_gated, clk_run;
+    assign clk_gated = clk & ~pd;
+    sky130_fd_sc_hd__clkbuf_4 clock_buffer (
+        .A (clk_gated),
+        .X (clk_run)
+    );
 
     // Release synchroniser
     logic [1:0] sync;
