@@ -30,6 +30,7 @@ pytest:
 	$(PYTHON) -m pytest -q measure
 
 signoff: views
+	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config; \

@@ -1,4 +1,4 @@
-* aux_ota.sp  follower tracking, supply current, start-up and loop phase margin
+* aux_ota.sp  follower tracking, supply current and loop phase margin
 
 .include ../circuits/aux_ota.sp
 .include ../circuits/tgate.sp
@@ -30,16 +30,6 @@ ibias0   vdd     bias0   0
 rin_off  common  in_off  1k
 rout_off common  out_off 1k
 xoff     in_off  out_off bias0   vdd_off 0 aux_ota
-
-* --------------------------------------------------------------------------
-* Start-up copy
-* --------------------------------------------------------------------------
-* no bias current until 1 us, then 5 uA within 50 ns
-vidd_start  vdd       vdd_start  0
-ibias_start vdd       bias_start pwl(0 0 1u 0 1.05u 5u)
-vin_start   in_start  0          {vcm}
-xstart      in_start  out_start  bias_start vdd_start 0 aux_ota
-cout_start  out_start 0          50f
 
 * --------------------------------------------------------------------------
 * Loop gain over the load range
@@ -188,21 +178,6 @@ let ugf_heavy_mhz = ugf_h/1e6
 let loop_dc_db = gain_l[0]
 print pm_0p05_deg pm_0p5_deg pm_1p5_deg pm_3_deg pm_6_deg aux_pm_deg
 print ugf_light_mhz ugf_heavy_mhz loop_dc_db
-
-* start-up, from the end of the bias ramp
-* Gear integration, because trapezoidal charge currents ring by about 1 %
-* after the voltages are flat.
-option method=gear
-tran 0.5n 3u 0 2n
-meas tran settled_supply avg i(vidd_start) from=2.8u to=3u
-meas tran settled_output avg v(out_start) from=2.8u to=3u
-let supply_error = abs(i(vidd_start)/settled_supply - 1)
-let output_error = abs(v(out_start) - settled_output)
-meas tran supply_last when supply_error=0.01 cross=last
-meas tran output_last when output_error=0.005 cross=last
-let startup_supply_ns = (supply_last - 1.05u)*1e9
-let startup_output_ns = (output_last - 1.05u)*1e9
-print startup_supply_ns startup_output_ns
 .endc
 
 .end

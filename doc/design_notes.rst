@@ -67,3 +67,160 @@ The synthesised gate that stops the clock (a nor2b_1) drove all nine clock
 pins, and its slow edge let the counter's fast paths race the clock. A kit
 clock buffer (clkbuf_4) now drives the flops and the clock gate, and the
 bench counts 18 and 20 cycles at tt, ss_cold and ff_hot.
+
+4. Main OTA
+===========
+
+4.1 Low gain from LVT folding sources
+-------------------------------------
+
+LVT PMOS folding sources reach only 8 to 16 kohm at 0.3 V of drain-source
+voltage, which gave 48 to 55 dB. The sources are standard-threshold devices
+(three to four times the output resistance), and each PMOS cascode has a
+20 uA gain booster. The main_ota bench reads 75 to 79 dB at the three
+corners.
+
+4.2 Cascode gate following its source
+-------------------------------------
+
+On the high-impedance booster output the cascode gate followed the folding
+node through Cgs, which cost about 10 deg of margin. Each cascode gate has
+0.1 pF to vdd.
+
+4.3 Slow booster settling
+-------------------------
+
+Boosters at 5 uA with 0.2 pF left a 10 ns tail of 0.7 % small-signal and 3 %
+on a large step. They run at 20 uA with 0.1 pF.
+
+4.4 Power-down leakage of the sources
+-------------------------------------
+
+LVT PMOS folding sources drew 1.24 uA at ff_hot with their gates at vdd.
+Standard-threshold sources draw 8 nA.
+
+4.5 Common-mode error set by the CMFB reference
+-----------------------------------------------
+
+The switched-capacitor CMFB copies its reference's error to the outputs. A
+plain sink replica gave 7 to 17 mV from the tail mirror's drain voltage and
+single-finger model bins. The reference is now a one-eighth half-circuit
+replica in the same bin, and the output common mode is within 2 mV.
+
+4.6 Margin of the first OTA in p1pc
+-----------------------------------
+
+In p1pc the first OTA's output is almost unloaded, because C2 hangs on the
+follower, so its loop crossed at 400 to 550 MHz with 54 to 56 deg (stability
+bench, all three corners). Each output now carries 0.25 pF of MIM, and the
+stability bench reads 62.5 deg or more.
+
+5. Followers
+============
+
+5.1 Input range at 1.62 V and -40 C
+-----------------------------------
+
+NMOS-input and flipped-voltage-follower designs had no headroom at the low
+end of vcm +-0.25 V at ss_cold. The follower copies its input with native
+devices and senses its output with common-gate devices.
+
+5.2 Native DIBL
+---------------
+
+A native source follower against a native diode differed by 112 mV at
+ff_hot. A native cascode holds the follower at the diode's drain voltage.
+
+5.3 Quiescent current running away
+----------------------------------
+
+The class-AB control current came from a gate-voltage difference between a
+native and a PMOS sense device, and at ff_hot it ran to 0.25 to 1.5 mA. It
+is now set as a difference of mirrored currents, with the PMOS sense device
+mirrored from a diode tied to the output, which leaves a fixed 6 uA in the
+class-AB pair.
+
+5.4 Second topology dropped after the whole-circuit run
+-------------------------------------------------------
+
+A second follower, with an HVT output PMOS, diode level shifts on both drive
+nodes, unit-finger mirrors and a one-shot that bypasses its hold resistor
+after power-down, met every block target but precharge at the ss, 125 C,
+1.62 V crossing (76.6 %) and cut the power-down current at ff_hot from
+17.7 uA to 3.6 nA. In the whole circuit (sign-off run of the commit that
+added it) four of the ten mismatch samples of the step bench failed, one
+with no output at all (-101 dB), and HD3 fell to -39.2 dBc at ff_hot and
+-73.5 dBc at tt. It keeps a second DC state that its anti-latch device does
+not remove under mismatch. The first topology was restored, with the change
+of 5.5. Its file is in the history of the project.
+
+5.5 Slow wake-up of the follower
+--------------------------------
+
+The follower's down-side gate was clamped to the output level in
+power-down and afterwards fell to its working level at about 0.45 V/us,
+pulled only by a 2/10 sink of about 0.2 uA, which held the startup row at 850 ns at
+ss_cold. It now parks at vss, and the diode from the output lifts it within
+tens of ns; the startup bench reads 437 ns at ss_cold, 340 ns at tt and
+293 ns at ff_hot.
+
+5.6 A margin read at the wrong load
+-----------------------------------
+
+Scratch loop-gain runs that changed the load with alterparam in a loop read
+73 deg at 6 pF; one instance per load gave 42 deg. The bench keeps one
+instance per load, and the compensation has zero resistors.
+
+6. Bias
+=======
+
+6.1 NMOS-type core starved at ss_cold
+-------------------------------------
+
+The PMOS diode of an NMOS-type constant-gm core needs about 1.3 V at ss_cold
+and 1.62 V, which left the degenerated NMOS about 0.2 V. The core is of the
+PMOS type, with 0.67 V on the degenerated device.
+
+6.2 Start-up latch woke in the run state
+----------------------------------------
+
+On a supply ramp the latch's output rose with vdd through its coupling
+capacitance, so the latch came up in the run state with the core off. A
+device that sets the latch whenever the core is off was added; ramps of
+10 ns, 1 us and 100 us start at every corner and crossing.
+
+6.3 Power-down leakage of short PMOS switches
+---------------------------------------------
+
+A 0.84/0.15 PMOS in the power-down inverter leaked 145 nA at ff_hot. Every
+PMOS switch is 0.5 um long, and the bias draws 0.9 nA in power-down.
+
+7. Benches
+==========
+
+7.1 Floating nodes of frozen networks
+-------------------------------------
+
+With 10 Gohm across each Cint, the input pair's gate current and switch
+leakage held the summing nodes 25 to 130 mV off the outputs, and a transient
+from the operating point carried the same leak, so the comparison did not
+see it. The stability and noise benches use 100 Mohm paths, far below every
+crossover, and the noise bench also fails when a node is more than 50 mV
+from vcm.
+
+7.2 Switch noise read low
+-------------------------
+
+The kit's MOS models give 0.3 to 0.9 of kT/C behind a closed switch in
+.noise. The noise bench takes every switch's noise as the analytic 4kT/C
+term and subtracts the devices' own from the networks.
+
+7.3 One reference copy that misbehaved
+--------------------------------------
+
+The first integrator bench compared each sample with a copy clocked five
+times slower. Its long phases let one output of the first integrator drift
+0.17 V, so the reference was not a settled copy of the fast one. The bench
+now reads each copy against its own static values, and each copy has its
+own vcm and input resistors with the macro's decoupling, because through
+shared nodes one copy's p2a disturbed the other's p1 sampling by 0.3 %.
