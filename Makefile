@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views test pytest signoff typical clean
+.PHONY: all views test pytest signoff typical plots clean
 
 all: views
 
@@ -39,6 +39,12 @@ signoff: views
 # whole circuit at the typical corner
 typical: views
 	$(SIGNOFF) sim signoff/dalquad.toml step function --corner tt --samples 0
+
+# datasheet plots and tables from the last sign-off run (needs matplotlib)
+plots:
+	$(PYTHON) -m scripts.plots build/signoff/dalquad/spec --out doc/plots
+	$(PYTHON) scripts/results_table.py build/signoff/dalquad/spec/values.csv
+	$(PYTHON) scripts/run_times.py build/signoff/dalquad/spec
 
 clean:
 	rm -rf build

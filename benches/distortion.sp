@@ -19,6 +19,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 wrdata distortion.txt v(clk) v(adcp) v(adcn) v(ready)
-rusage totcputime
+rusage all
 .endc
 .end

@@ -23,6 +23,6 @@ set wr_vecnames
 option numdgt=8
 let isupply = -i(vsupply)
 wrdata function.txt v(clk) v(adcp) v(adcn) v(ready) v(vdd) isupply
-rusage totcputime
+rusage all
 .endc
 .end

@@ -73,6 +73,6 @@ wrdata integrator.txt v(reset)
 + v(xlong.xfilter.b2n) v(xlong.xfilter.x2p) v(xlong.xfilter.x2n) v(xlong.xfilter.y2p) v(xlong.xfilter.y2n) v(xlong.xfilter.a2p)
 + v(xlong.xfilter.a2n) v(xlong.xfilter.cbp) v(xlong.xfilter.cbn) v(xlong.xfilter.cqp) v(xlong.xfilter.cqn) v(xlong.xfilter.tqp)
 + v(xlong.xfilter.tqn) v(xlong.xfilter.bqp) v(xlong.xfilter.bqn)
-rusage totcputime
+rusage all
 .endc
 .end

@@ -18,6 +18,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 wrdata step.txt v(clk) v(adcp) v(adcn) v(inp) v(inn)
-rusage totcputime
+rusage all
 .endc
 .end

@@ -18,6 +18,6 @@ set wr_vecnames
 option numdgt=8
 let isupply = -i(vsupply)
 wrdata wakeup.txt v(clk) v(adcp) v(adcn) v(ready) v(pd) v(vcm) isupply
-rusage totcputime
+rusage all
 .endc
 .end
