@@ -16,6 +16,9 @@ cgclk    gclk  0     50f
 creset   reset 0     50f
 cready   ready 0     10f
 
+* chgtol=1e-15, as in the whole-circuit benches: at the default of 10 fC the
+* time-step control does not see a kit cell's internal node switch
+.option chgtol=1e-15
 .tran 0.5n {stop}
 .meas tran ready_early_v max v(ready) from=1n to={wake}
 .meas tran gclk_early_v  max v(gclk)  from=1n to={wake}

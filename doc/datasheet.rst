@@ -128,7 +128,9 @@ Each bench is a plain ngspice deck in benches/. The whole-circuit benches
 (step, distortion, function, wakeup) run the macro with the sequencer as kit
 cells at transistor level, drive it through 100 ohm per input and on vcm,
 50 ohm on clk and 1 kohm on pd with 1 ns edges, and load it with the ADC's
-kit-device switch and 2 pF MIM per side, closed while clk is high. The
+kit-device switch and 2 pF MIM per side, closed while clk is high. Their
+measurements fail unless ready rises once and stays high, and the macro's
+gated clock rises once in every clock cycle after it. The
 noise figure is an estimate from .noise of frozen networks and analytic
 kT/C terms, because ngspice has no periodic noise analysis.
 

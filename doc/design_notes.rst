@@ -68,6 +68,50 @@ pins, and its slow edge let the counter's fast paths race the clock. A kit
 clock buffer (clkbuf_4) now drives the flops and the clock gate, and the
 bench counts 18 and 20 cycles at tt, ss_cold and ff_hot.
 
+3.2 Filter clock stopped for 16 cycles after release
+----------------------------------------------------
+
+The step bench at tt (sign-off run of the commit that parked the follower's
+down-side gate at vss) read a gain of 12.36 dB against 11.7 to 12.3: the
+held output froze at -181 mV from 1.6 to 2.35 us while clk ran. The saved
+sequencer nodes showed the counter at its release count of 18 jump to 31 at
+one clock edge, with a steady 0 on the D pins of the three flops that rose;
+it then wrapped to 0, and the clock gate, enabled by count[4] alone, stopped
+the gated clock until the count reached 16 again. The same deck with
+trtol=1 counted correctly, so the upset came from the solver's time step of
+about 0.25 ns across the buffered clock edge rather than from the logic; it
+also came and went with the simulator's compatibility mode and the saved
+vectors. trtol=1 cost 2.8 times the run time (742 s against 263 s), which
+would put one distortion run past its 30-minute limit. Two changes make the
+filter independent of such an upset: the clock gate's enable is now
+count[4] or the sticky released flop, so that no state of the counter can
+stop the clock after release, and every whole-circuit measurement fails
+unless the gated clock rises once in each clock cycle after ready rises and
+ready stays high. The step bench at tt then read 12.071 dB and 1.00015 MHz,
+against 12.076 dB and 1.0002 MHz with trtol=1 and the old enable. The count
+skips of note 3.1 may have had the same numerical cause; the clock buffer
+stays, as it does no harm.
+
+The ten mismatch samples of the same bench then lost one run: in sample 5
+the gated clock ran for 11 cycles and ready never rose, so the counter had
+left its count before release, where the sticky enable does not help. The
+generated netlist carried no wiring, so a flop's output reached the D pins
+of its neighbours within one time step of the clock edge. With gear
+integration the sequencer alone showed the same fault (counts 1 to 3 and 9
+to 11). Each internal net of the generated netlist now carries an estimated
+wire load of 1.5 fF plus 0.5 fF for each pin after the first, and with them
+the sequencer alone counts 0 to 18 under gear integration.
+
+In the whole circuit the wire loads were not enough: samples 1 and 4 then
+released 1.0 and 1.3 us late after counter skips, and read 12.25 and
+11.87 dB. The time-step control judges each step by the charge error
+against chgtol, 10 fC by default, while a kit cell's internal node holds
+about 2 fC, so a flop could switch inside one step unseen. With
+chgtol=1e-15 both samples released at 1.05 us and read 12.083 and
+12.078 dB, for about 10 % more run time (303 and 327 s against 300 s).
+Every whole-circuit bench and the sequencer's supply-ramp bench now set
+chgtol=1e-15.
+
 4. Main OTA
 ===========
 
@@ -150,9 +194,12 @@ after power-down, met every block target but precharge at the ss, 125 C,
 17.7 uA to 3.6 nA. In the whole circuit (sign-off run of the commit that
 added it) four of the ten mismatch samples of the step bench failed, one
 with no output at all (-101 dB), and HD3 fell to -39.2 dBc at ff_hot and
--73.5 dBc at tt. It keeps a second DC state that its anti-latch device does
-not remove under mismatch. The first topology was restored, with the change
-of 5.5. Its file is in the history of the project.
+-73.5 dBc at tt. A second DC state that its anti-latch device does not
+remove under mismatch was taken as the cause, and the first topology was
+restored, with the change of 5.5. Those runs came before the fix of note
+3.2, and the second topology was not run again after it, so some of these
+failures may have been the counter upset of that note rather than the
+follower. Its file is in the history of the project.
 
 5.5 Slow wake-up of the follower
 --------------------------------

@@ -8,6 +8,57 @@ from .waveform import MeasureError, crossings, sample
 
 CLOCK_HZ = 20e6
 HOLD_S = 2e-9
+# The macro's gated clock follows clk through the sequencer's clock buffer and gate;
+# 5 ns covers that delay at every corner with a wide margin, and is a tenth of a period.
+GATE_DELAY_S = 5e-9
+GATED_CLOCK = "v(xdut.gclk)"
+
+
+def _middle(signal):
+    return (signal.max() + signal.min()) / 2
+
+
+def release_time(wave):
+    """When ready rises, which is when the integrators are released. Ready must rise once and stay high."""
+    ready = wave["v(ready)"]
+    if np.ptp(ready) < 0.5:
+        raise MeasureError("ready never rises")
+    level = _middle(ready)
+    rises = crossings(wave["time"], ready, level, rising=True)
+    if rises.size != 1:
+        raise MeasureError(f"ready rises {rises.size} times")
+    falls = crossings(wave["time"], ready, level, rising=False)
+    if np.any(falls > rises[0]):
+        raise MeasureError(f"ready falls after it rose at {rises[0] * 1e6:.3f} us")
+    return rises[0]
+
+
+def check_clock_runs(wave, start, gated=GATED_CLOCK):
+    """Fail unless the macro's gated clock rises once within GATE_DELAY_S after each rising edge
+    of clk from start to the end of the run.
+
+    A whole-circuit run whose sequencer stops or doubles the gated clock after release holds the
+    filter, and its figures would be read from a frozen output."""
+    time, clock, inner = wave["time"], wave["v(clk)"], wave[gated]
+    if np.ptp(clock) < 0.5:
+        raise MeasureError("the clock does not toggle")
+    edges = crossings(time, clock, _middle(clock), rising=True)
+    edges = edges[(edges >= start) & (edges <= time[-1] - GATE_DELAY_S)]
+    if edges.size < 2:
+        raise MeasureError(f"the run holds fewer than two clock edges after {start * 1e6:.3f} us")
+    inner_edges = crossings(time, inner, _middle(clock), rising=True)
+    after = np.searchsorted(inner_edges, edges)
+    before = np.searchsorted(inner_edges, edges + GATE_DELAY_S)
+    count = before - after
+    if np.any(count == 0):
+        missed = edges[count == 0]
+        raise MeasureError(f"the gated clock misses {missed.size} of {edges.size} cycles after "
+                           f"{start * 1e6:.3f} us, the first at {missed[0] * 1e6:.3f} us")
+    if np.any(count > 1):
+        raise MeasureError(f"the gated clock rises more than once in a cycle at {edges[count > 1][0] * 1e6:.3f} us")
+    window = (inner_edges >= edges[0]) & (inner_edges <= edges[-1] + GATE_DELAY_S)
+    if window.sum() != edges.size:
+        raise MeasureError(f"the gated clock rises {window.sum()} times in {edges.size} cycles")
 
 
 def adc_samples(wave, positive="v(adcp)", negative="v(adcn)"):

@@ -2,12 +2,13 @@
 # step.py    gain and cutoff from the step bench
 # ===========================================================================
 
-from .filter import adc_samples, step_figures
+from .filter import adc_samples, check_clock_runs, release_time, step_figures
 from .waveform import main, read, run_folder
 
 
 def measure():
-    wave = read(run_folder() / "step.txt", ["v(clk)", "v(adcp)", "v(adcn)", "v(inp)", "v(inn)"])
+    wave = read(run_folder() / "step.txt", ["v(clk)", "v(adcp)", "v(adcn)", "v(inp)", "v(inn)", "v(ready)", "v(xdut.gclk)"])
+    check_clock_runs(wave, release_time(wave))
     _, output = adc_samples(wave)
     _, stimulus = adc_samples(wave, "v(inp)", "v(inn)")
     gain_db, cutoff = step_figures(output, stimulus)

@@ -4,22 +4,11 @@
 
 import numpy as np
 
-from .filter import CLOCK_HZ, adc_samples, harmonic_dbc, tone
-from .waveform import MeasureError, crossings, main, read, run_folder
+from .filter import CLOCK_HZ, adc_samples, check_clock_runs, harmonic_dbc, release_time, tone
+from .waveform import MeasureError, main, read, run_folder
 
 DISTORTION_RECORD = 128
 FUNCTION_RECORD = 64
-
-
-def release_time(wave):
-    """When ready rises, which is when the integrators are released."""
-    ready = wave["v(ready)"]
-    if np.ptp(ready) < 0.5:
-        raise MeasureError("ready never rises")
-    rises = crossings(wave["time"], ready, (ready.max() + ready.min()) / 2, rising=True)
-    if rises.size != 1:
-        raise MeasureError(f"ready rises {rises.size} times")
-    return rises[0]
 
 
 def record_after(wave, start, length):
@@ -32,15 +21,19 @@ def record_after(wave, start, length):
 
 
 def distortion():
-    wave = read(run_folder() / "distortion.txt", ["v(clk)", "v(adcp)", "v(adcn)", "v(ready)"])
-    _, samples = record_after(wave, release_time(wave) + 2e-6, DISTORTION_RECORD)
+    wave = read(run_folder() / "distortion.txt", ["v(clk)", "v(adcp)", "v(adcn)", "v(ready)", "v(xdut.gclk)"])
+    release = release_time(wave)
+    check_clock_runs(wave, release)
+    _, samples = record_after(wave, release + 2e-6, DISTORTION_RECORD)
     return {"hd3_dbc": harmonic_dbc(samples, 2, 3), "hd2_dbc": harmonic_dbc(samples, 2, 2),
             "out_mvppd": 2e3 * tone(samples, 2)}
 
 
 def function():
-    wave = read(run_folder() / "function.txt", ["v(clk)", "v(adcp)", "v(adcn)", "v(ready)", "v(vdd)", "isupply"])
-    edges, samples = record_after(wave, release_time(wave) + 1e-6, FUNCTION_RECORD)
+    wave = read(run_folder() / "function.txt", ["v(clk)", "v(adcp)", "v(adcn)", "v(ready)", "v(xdut.gclk)", "v(vdd)", "isupply"])
+    release = release_time(wave)
+    check_clock_runs(wave, release)
+    edges, samples = record_after(wave, release + 1e-6, FUNCTION_RECORD)
     low, high = tone(samples, 1), tone(samples, 13)
     if high <= 0:
         raise MeasureError("the stopband tone is absent from the record")

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from .filter import adc_samples
+from .filter import adc_samples, check_clock_runs, release_time
 from .waveform import MeasureError, crossings, main, read, run_folder
 
 AFTER_S = 3e-6
@@ -25,7 +25,8 @@ def settling(edges, held, release):
 
 
 def measure():
-    wave = read(run_folder() / "wakeup.txt", ["v(clk)", "v(adcp)", "v(adcn)", "v(ready)", "v(pd)", "v(vcm)", "isupply"])
+    wave = read(run_folder() / "wakeup.txt", ["v(clk)", "v(adcp)", "v(adcn)", "v(ready)", "v(xdut.gclk)", "v(pd)", "v(vcm)", "isupply"])
+    check_clock_runs(wave, release_time(wave))
     time, pd = wave["time"], wave["v(pd)"]
     falls = crossings(time, pd, (pd.max() + pd.min()) / 2, rising=False)
     if falls.size != 1:

@@ -42,10 +42,14 @@ module sequencer (
         if (pd) released <= 1'b0;
         else    released <= (count == RELEASE_COUNT) || released;
 
-    // Clock gate opens at a count of 16
+    // Clock gate opens at a count of 16 and stays open once the integrators
+    // are released, so that no state of the counter can stop the filter's
+    // clock after release.
+    logic gate_open;
+    assign gate_open = count[4] | released;
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK  (clk_run),
-        .GATE (count[4]),
+        .GATE (gate_open),
         .GCLK (gclk)
     );
 

@@ -15,6 +15,12 @@ from pathlib import Path
 
 PORTS = ["clk", "pd", "gclk", "reset", "ready"]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+# Estimated wire load of each internal net of a block this small: a short
+# route of a few um on li1 and met1, plus a share for each pin it reaches.
+# The kit's cell netlists carry no wiring, and without these loads a flop's
+# output reached its neighbours' D pins within one time step of the clock edge.
+WIRE_BASE_FF = 1.5
+WIRE_PER_PIN_FF = 0.5
 
 
 def kit_file(*parts):
@@ -84,6 +90,7 @@ def write_netlist(json_path, spice_path, out_path):
         "",
         f".subckt sequencer {' '.join(PORTS)} vdd vss",
     ]
+    pins = {}
     for index, (name, cell) in enumerate(sorted(cells.items(), key=lambda item: item[0])):
         nodes = []
         for pin in ports[cell["type"]]:
@@ -101,6 +108,14 @@ def write_netlist(json_path, spice_path, out_path):
                 sys.exit(f"cell {name} pin {pin} is tied to a constant; hilomap should have replaced it")
             nodes.append(net_names[bit])
         lines.append(f"x{index:<3} {' '.join(nodes)} {cell['type']}")
+        for node in nodes:
+            pins[node] = pins.get(node, 0) + 1
+    lines += ["", "* estimated wire loads of the internal nets"]
+    for node in sorted(pins):
+        if node in PORTS or node in SUPPLIES.values() or node.startswith("open"):
+            continue
+        load = WIRE_BASE_FF + WIRE_PER_PIN_FF * (pins[node] - 1)
+        lines.append(f"cw_{node:<10} {node:<10} vss {load:g}f")
     lines += [".ends sequencer", ""]
     out_path.write_text("\n".join(lines))
 

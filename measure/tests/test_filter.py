@@ -132,8 +132,10 @@ def test_missing_column_fails(tmp_path):
 def write_step_file(path, output, stimulus):
     time, clock, held = clocked_record(output)
     _, _, given = clocked_record(stimulus)
-    rows = np.column_stack([time, clock, 0.9 + held / 2, 0.9 - held / 2, 0.8 + given / 2, 0.8 - given / 2])
-    header = " time v(clk) v(adcp) v(adcn) v(inp) v(inn)\n"
+    ready = np.where(time > 0.2e-6, 1.8, 0.0)
+    gated = np.interp(time - 0.5e-9, time, clock, left=0.0)
+    rows = np.column_stack([time, clock, 0.9 + held / 2, 0.9 - held / 2, ready, gated, 0.8 + given / 2, 0.8 - given / 2])
+    header = " time v(clk) v(adcp) v(adcn) v(ready) v(xdut.gclk) v(inp) v(inn)\n"
     path.write_text(header + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
 
 
