@@ -108,7 +108,290 @@ releases the integrators and raises ready 2 cycles after that (1.0 us).
 4. Characteristics
 ==================
 
-CHARACTERISTICS
+Worst value of each row at each corner, from the schematic, in the
+sign-off run of commit f0dc9d5 on 2026-12-23, ``.ci/run`` on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - mismatch
+   * - Passband gain, untrimmed
+     - >= 11.7 and <= 12.3
+     - dB
+     - 12.08
+     - 12.07
+     - 12.17
+     -  
+   * - Passband gain under mismatch, untrimmed
+     - >= 11.7 and <= 12.3
+     - dB
+     -  
+     -  
+     -  
+     - 12.07 to 12.08
+   * - Cutoff frequency (-3 dB), OTA core extracted
+     - >= 0.97 and <= 1.03
+     - MHz
+     - 1
+     - 0.9982
+     - 0.9953
+     -  
+   * - HD3, fs/64 tone at 800 mVppd output
+     - <= -60
+     - dBc
+     - -85.84
+     - -59.55
+     - -78.6
+     -  
+   * - Input-referred noise to 10 MHz, estimate from .noise
+     - <= 200
+     - uVrms
+     - 118.5
+     - 114.3
+     - 126.1
+     -  
+   * - Active power
+     - <= 4
+     - mW
+     - 2.303
+     -  
+     -  
+     -  
+   * - Output error 3 us after power-down release
+     - <= 1
+     - %
+     - 0.003333
+     - 0.003183
+     - 0.01218
+     -  
+   * - Model cutoff against transistors
+     - <= 2
+     - %
+     -  
+     -  
+     -  
+     -  
+   * - Rejection of a 4.06 MHz tone against the passband, typical
+     - >= 20
+     - dB
+     - 23.32
+     -  
+     -  
+     -  
+   * - Rejection of a 4.06 MHz tone against the passband
+     - >= 20
+     - dB
+     - 23.32
+     - 23.41
+     - 23.33
+     -  
+   * - Main OTA loop phase margin, worst phase network
+     - >= 60
+     - deg
+     - 63.5
+     - 63.51
+     - 62.49
+     -  
+   * - Main OTA common-mode loop phase margin, worst phase network
+     - >= 45
+     - deg
+     - 88.5
+     - 93.74
+     - 85.53
+     -  
+   * - Auxiliary follower phase margin, worst load
+     - >= 45
+     - deg
+     - 52.22
+     - 54.98
+     - 70.82
+     -  
+   * - Bias start-up to 1% of final current
+     - <= 700
+     - ns
+     - 340.1
+     - 437.1
+     - 293.2
+     -  
+   * - Sequencer self-checking bench failures
+     - <= 0
+     -  
+     -  
+     -  
+     -  
+     -  
+   * - Sequencer outputs unknown after reset
+     - <= 0
+     -  
+     -  
+     -  
+     -  
+     -  
+   * - Sequencer setup slack, worst of slow and fast
+     - >= 0
+     - ns
+     -  
+     -  
+     -  
+     -  
+   * - Sequencer hold slack, worst of slow and fast
+     - >= 0
+     - ns
+     -  
+     -  
+     -  
+     -  
+   * - Sequencer routing violations
+     - <= 0
+     -  
+     -  
+     -  
+     -  
+     -  
+   * - Two-tone IM3 at the band edge, model
+     - <= -66 (stretch)
+     - dBc
+     -  
+     -  
+     -  
+     -  
+   * - Power-down current, bench clock running
+     - <= 2 (stretch)
+     - uA
+     -  
+     -  
+     - 124.1
+     -  
+   * - Switch on-resistance over vcm +-0.25 V and the input range
+     - <= 600
+     - ohm
+     - 382.3
+     - 389
+     - 377.5
+     -  
+   * - Clock ungated after pd falls, supply ramped with pd held
+     - >= 17.5 and <= 18.5
+     - cycles
+     - 18.03
+     - 18.04
+     - 18.02
+     -  
+   * - Integrators released after pd falls, supply ramped with pd held
+     - >= 19.5 and <= 20.5
+     - cycles
+     - 20.02
+     - 20.03
+     - 20.02
+     -  
+   * - ready held low through the supply ramp
+     - <= 0.2
+     - V
+     - 0.08086
+     - 0.1058
+     - 0.05258
+     -  
+   * - Frozen networks: operating point against a transient from it
+     - <= 10
+     - mV
+     - 9.3e-05
+     - 0.000574
+     - 4.4e-05
+     -  
+   * - Noise networks: operating point against a transient from it
+     - <= 10
+     - mV
+     - 0.000867
+     - 0.004339
+     - 0
+     -  
+   * - Main OTA input pair tail voltage
+     - >= 0.15
+     - V
+     - 0.2961
+     - 0.1644
+     - 0.4382
+     -  
+   * - Main OTA GBW into its heaviest p1 load
+     - >= 80
+     - MHz
+     - 98.58
+     - 109.8
+     - 84.22
+     -  
+   * - Main OTA DC gain at the ends of the output swing
+     - >= 50
+     - dB
+     - 77.6
+     - 73.36
+     - 76.27
+     -  
+   * - Follower precharge of its p1 load within p1pc
+     - >= 80
+     - %
+     - 92.22
+     - 81.82
+     - 78.93
+     -  
+   * - Share of each integrator's net charge delivered in p2a
+     - >= 50
+     - %
+     - 46.09
+     - 35.64
+     - 16.56
+     -  
+   * - Sampled value against its settled value in p1, 45 % and 55 % duty
+     - <= 0.1
+     - %
+     - 0.03754
+     - 0.1874
+     - 0.0264
+     -  
+   * - Charge transfer against its settled value in p2, 45 % and 55 % duty
+     - <= 0.1
+     - %
+     - 0.01725
+     - 0.1279
+     - 0.00845
+     -  
+   * - p1m after the precharge at 45 % clock duty
+     - >= 13
+     - ns
+     - 17.69
+     - 15.71
+     - 18.46
+     -  
+   * - Non-overlap from p1 to p2
+     - >= 0.5
+     - ns
+     - 1.18
+     - 1.817
+     - 0.9119
+     -  
+   * - Non-overlap from p2 to p1
+     - >= 0.5
+     - ns
+     - 1.265
+     - 1.989
+     - 0.9841
+     -
+
+.. figure:: plots/step_tt.png
+
+   Held output of the step bench at tt (same run).
+
+.. figure:: plots/response_tt.png
+
+   Response from the step at tt (same run).
+
+.. figure:: plots/wakeup_tt.png
+
+   Output after power-down release at tt (same run).
 
 5. Verification
 ===============
@@ -134,7 +417,13 @@ gated clock rises once in every clock cycle after it. The
 noise figure is an estimate from .noise of frozen networks and analytic
 kT/C terms, because ngspice has no periodic noise analysis.
 
-RUNTIME
+Run time, from the same run (ngspice's analysis time from ``rusage all``,
+one thread a run; scripts/run_times.py): the whole-circuit benches take 77
+to 107 s of CPU per simulated microsecond (step 84 to 107, distortion 90 to
+99, function 77 to 92, wakeup 81 to 88), and the integrator bench 263 to
+308. They take 209 CPU minutes in all. The whole of ``.ci/run`` took 1838 s
+(30.6 minutes) of wall time on the 8-core design machine, just over the
+30-minute aim.
 
 6. Open items
 =============
