@@ -54,8 +54,6 @@ def check_clock_runs(wave, start, gated=GATED_CLOCK):
         missed = edges[count == 0]
         raise MeasureError(f"the gated clock misses {missed.size} of {edges.size} cycles after "
                            f"{start * 1e6:.3f} us, the first at {missed[0] * 1e6:.3f} us")
-    if np.any(count > 1):
-        raise MeasureError(f"the gated clock rises more than once in a cycle at {edges[count > 1][0] * 1e6:.3f} us")
     window = (inner_edges >= edges[0]) & (inner_edges <= edges[-1] + GATE_DELAY_S)
     if window.sum() != edges.size:
         raise MeasureError(f"the gated clock rises {window.sum()} times in {edges.size} cycles")
