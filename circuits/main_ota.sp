@@ -91,8 +91,6 @@ xbdiodp  bmirp  bmirp  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=4      l=1    n
 * booster bandwidth, and the folding-node pole cost about 10 deg of margin.
 xcgaten  gaten  vdd    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcgatep  gatep  vdd    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* bottom-plate parasitic, estimate
-cbgate   vdd    vss    4f
 
 * --------------------------------------------------------------------------
 * NMOS cascodes and CMFB-controlled sinks
@@ -124,11 +122,6 @@ xccn     cmfb   outn   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * Cs 0.05 pF
 xcsp     ctopp  cbotp  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcsn     ctopn  cbotn  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* bottom-plate parasitics, estimate
-cbccp    outp   vss    2f
-cbccn    outn   vss    2f
-cbcsp    cbotp  vss    1f
-cbcsn    cbotn  vss    1f
 
 * p1: Cs across Cc
 xs1np    outp   p1     cbotp  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42   l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
