@@ -2,12 +2,14 @@
 # Makefile    Dalquad: generated views, tests and sign-off
 # ===========================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+KLAYOUT    ?= klayout
+SIGNOFF    ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views test pytest signoff typical plots clean
+.PHONY: all views test pytest signoff typical plots layout-plot clean
 
 all: views
 
@@ -15,10 +17,13 @@ all: views
 # Generated views
 # ---------------------------------------------------------------------------
 
-views: build/sequencer/sequencer.sp
+views: build/sequencer/sequencer.sp build/layout/main_ota.gds
 
 build/sequencer/sequencer.sp: rtl/sequencer.sv scripts/sequencer_netlist.py
 	$(PYTHON) scripts/sequencer_netlist.py --source $< --out $@
+
+build/layout/main_ota.gds: layout/main_ota.py
+	$(PYTHON_EXE) layout/main_ota.py --out $@
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -45,6 +50,10 @@ plots:
 	$(PYTHON) -m scripts.plots build/signoff/dalquad/spec --out doc/plots
 	$(PYTHON) scripts/results_table.py build/signoff/dalquad/spec/values.csv
 	$(PYTHON) scripts/run_times.py build/signoff/dalquad/spec
+
+# picture of the drawn OTA core for the datasheet
+layout-plot: build/layout/main_ota.gds
+	$(KLAYOUT) -zz -r scripts/render_layout.py -rd gds=$< -rd png=doc/plots/main_ota_layout.png
 
 clean:
 	rm -rf build
