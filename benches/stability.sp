@@ -366,30 +366,23 @@ foreach n $networks
 + v(x2p) v(x2n) v(y2p) v(y2n) v(f2p) v(f2n) v(xint2.xota.cmfb)
 
   * main loops
-  * Differential and common-mode injections share a run. The network is
-  * symmetric, so each injection reaches only its own mode.
+  * Each injection has its own run. The extracted core is not exactly
+  * symmetric, so a common-mode injection sharing the run of a
+  * differential one corrupts it (13 deg read in p2a for 92).
   foreach k 1 2
     alter v.xint{$k}.vbreakp acmag=0.5
     alter v.xint{$k}.vbreakn acmag=0.5
-    alter i.xint{$k}.ictrl acmag=1
     ac dec 30 100 10g
     alter v.xint{$k}.vbreakp acmag=0
     alter v.xint{$k}.vbreakn acmag=0
-    alter i.xint{$k}.ictrl acmag=0
     let tv = -(v(x{$k}p)-v(x{$k}n))/(v(xint{$k}.gp)-v(xint{$k}.gn))
-    let zcc = v(xint{$k}.xota.cmfb)
-    let zoc = (v(y{$k}p)+v(y{$k}n))/2
     set voltage_plot = $curplot
 
     alter i.xint{$k}.iinjp acmag=0.5
     alter i.xint{$k}.iinjn acmag=0.5
-    alter i.xint{$k}.ioutp acmag=0.5
-    alter i.xint{$k}.ioutn acmag=0.5
     ac dec 30 100 10g
     alter i.xint{$k}.iinjp acmag=0
     alter i.xint{$k}.iinjn acmag=0
-    alter i.xint{$k}.ioutp acmag=0
-    alter i.xint{$k}.ioutn acmag=0
     let tv = {$voltage_plot}.tv
     let ix = i(v.xint{$k}.vbreakn)-i(v.xint{$k}.vbreakp)
     let ti = (1-ix)/ix
@@ -399,8 +392,20 @@ foreach n $networks
     wrdata {$n}main{$k}.txt main{$k}_re main{$k}_im
 
     * common mode from the transimpedances between cmfb and the outputs
-    let zcc = {$voltage_plot}.zcc
-    let zoc = {$voltage_plot}.zoc
+    alter i.xint{$k}.ictrl acmag=1
+    ac dec 30 100 10g
+    alter i.xint{$k}.ictrl acmag=0
+    let zcc = v(xint{$k}.xota.cmfb)
+    let zoc = (v(y{$k}p)+v(y{$k}n))/2
+    set control_plot = $curplot
+
+    alter i.xint{$k}.ioutp acmag=0.5
+    alter i.xint{$k}.ioutn acmag=0.5
+    ac dec 30 100 10g
+    alter i.xint{$k}.ioutp acmag=0
+    alter i.xint{$k}.ioutn acmag=0
+    let zcc = {$control_plot}.zcc
+    let zoc = {$control_plot}.zoc
     let zco = v(xint{$k}.xota.cmfb)
     let zoo = (v(y{$k}p)+v(y{$k}n))/2
     let t = -zco*zoc/(zcc*zoo)
