@@ -10,18 +10,14 @@
 vplus    inps  0 sin({vin_cm} {amplitude} {tone})
 vminus   inns  0 sin({vin_cm} {-amplitude} {tone})
 
-* chgtol=1e-15: at the default of 10 fC the time-step control does not see a
-* kit cell's internal node switch (about 2 fC), and the sequencer's flops
-* mis-took clock edges crossed in one 0.25 ns step
-.option klu chgtol=1e-15
 .tran 0.5n {stop}
 .control
-save v(clk) v(adcp) v(adcn) v(xdut.gclk) v(ready)
+save v(clk) v(outp) v(outn) v(xdut.gclk) v(ready)
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata distortion.txt v(clk) v(adcp) v(adcn) v(xdut.gclk) v(ready)
+wrdata distortion.txt v(clk) v(outp) v(outn) v(xdut.gclk) v(ready)
 rusage all
 .endc
 .end

@@ -13,19 +13,15 @@ vplush   mp    0     sin(0 {amplitude} {high})
 vminus   inns  mn    sin({vin_cm} {-amplitude} {low})
 vminush  mn    0     sin(0 {-amplitude} {high})
 
-* chgtol=1e-15: at the default of 10 fC the time-step control does not see a
-* kit cell's internal node switch (about 2 fC), and the sequencer's flops
-* mis-took clock edges crossed in one 0.25 ns step
-.option klu chgtol=1e-15
 .tran 0.5n {stop}
 .control
-save v(clk) v(adcp) v(adcn) v(xdut.gclk) v(ready) v(vdd) i(vsupply)
+save v(clk) v(outp) v(outn) v(xdut.gclk) v(ready) v(vdd) i(vsupply)
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 let isupply = -i(vsupply)
-wrdata function.txt v(clk) v(adcp) v(adcn) v(xdut.gclk) v(ready) v(vdd) isupply
+wrdata function.txt v(clk) v(outp) v(outn) v(xdut.gclk) v(ready) v(vdd) isupply
 rusage all
 .endc
 .end

@@ -30,3 +30,8 @@ rpd      pds   pd    1k
 xdut     inp inn outp outn vcm clk pd ready vdd 0 dalquad
 xadc     outp outn adcp adcn clk clkb vdd 0 adc_load
 cready   ready 0     10f
+
+* chgtol=1e-15: at the default of 10 fC the time-step control does not see a
+* kit cell's internal node switch (about 2 fC), and the sequencer's flops
+* mis-took clock edges crossed in one 0.25 ns step
+.option klu chgtol=1e-15

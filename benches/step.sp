@@ -9,18 +9,14 @@
 vplus    inps  0 pwl(0 {vin_cm-0.025} {step_at} {vin_cm-0.025} {step_at+1n} {vin_cm+0.025})
 vminus   inns  0 pwl(0 {vin_cm+0.025} {step_at} {vin_cm+0.025} {step_at+1n} {vin_cm-0.025})
 
-* chgtol=1e-15: at the default of 10 fC the time-step control does not see a
-* kit cell's internal node switch (about 2 fC), and the sequencer's flops
-* mis-took clock edges crossed in one 0.25 ns step
-.option klu chgtol=1e-15
 .tran 0.5n {stop}
 .control
-save v(clk) v(adcp) v(adcn) v(ready) v(xdut.gclk) v(inp) v(inn)
+save v(clk) v(outp) v(outn) v(ready) v(xdut.gclk) v(inp) v(inn)
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata step.txt v(clk) v(adcp) v(adcn) v(ready) v(xdut.gclk) v(inp) v(inn)
+wrdata step.txt v(clk) v(outp) v(outn) v(ready) v(xdut.gclk) v(inp) v(inn)
 rusage all
 .endc
 .end

@@ -8,19 +8,15 @@
 vplus    inps  0     {vin_cm+0.05}
 vminus   inns  0     {vin_cm-0.05}
 
-* chgtol=1e-15: at the default of 10 fC the time-step control does not see a
-* kit cell's internal node switch (about 2 fC), and the sequencer's flops
-* mis-took clock edges crossed in one 0.25 ns step
-.option klu chgtol=1e-15
 .tran 0.5n {stop}
 .control
-save v(clk) v(adcp) v(adcn) v(xdut.gclk) v(ready) v(pd) v(vcm) i(vsupply)
+save v(clk) v(outp) v(outn) v(xdut.gclk) v(ready) v(pd) v(vcm) i(vsupply)
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 let isupply = -i(vsupply)
-wrdata wakeup.txt v(clk) v(adcp) v(adcn) v(xdut.gclk) v(ready) v(pd) v(vcm) isupply
+wrdata wakeup.txt v(clk) v(outp) v(outn) v(xdut.gclk) v(ready) v(pd) v(vcm) isupply
 rusage all
 .endc
 .end

@@ -6,8 +6,13 @@ import numpy as np
 
 from .waveform import MeasureError, crossings, sample
 
-CLOCK_HZ = 20e6
-HOLD_S = 2e-9
+# The macro's output is read this long before clk falls, while the bench ADC's
+# switch is still closed and p1m still connects integrator 2 to the port. The
+# ADC's held value after the edge carries its switch's charge injection.
+SAMPLE_LEAD_S = 1e-9
+# fewest clock periods, and their largest spread about the median, that give a clock rate
+CLOCK_PERIODS = 8
+PERIOD_SPREAD = 0.01
 # The macro's gated clock follows clk through the sequencer's clock buffer and gate;
 # 5 ns covers that delay at every corner with a wide margin, and is a tenth of a period.
 GATE_DELAY_S = 5e-9
@@ -59,27 +64,42 @@ def check_clock_runs(wave, start, gated=GATED_CLOCK):
         raise MeasureError(f"the gated clock rises {window.sum()} times in {edges.size} cycles")
 
 
-def adc_samples(wave, positive="v(adcp)", negative="v(adcn)"):
-    """The differential value that the bench's ADC holds after each falling clock edge, with the edge times."""
+def clock_period(wave):
+    """The bench clock's period from its falling edges, which must be regular."""
     clock = wave["v(clk)"]
     if np.ptp(clock) < 0.5:
         raise MeasureError("the clock does not toggle")
-    edges = crossings(wave["time"], clock, (clock.max() + clock.min()) / 2, rising=False)
+    edges = crossings(wave["time"], clock, _middle(clock), rising=False)
+    if edges.size < CLOCK_PERIODS + 1:
+        raise MeasureError(f"the clock falls {edges.size} times, too few to give its period")
+    periods = np.diff(edges)
+    middle = np.median(periods)
+    if np.max(np.abs(periods - middle)) > PERIOD_SPREAD * middle:
+        worst = periods[np.argmax(np.abs(periods - middle))]
+        raise MeasureError(f"the clock is irregular: a period of {worst * 1e9:.2f} ns against {middle * 1e9:.2f} ns")
+    return (edges[-1] - edges[0]) / (edges.size - 1)
+
+
+def sampled(wave, positive="v(outp)", negative="v(outn)"):
+    """The differential value SAMPLE_LEAD_S before each falling clock edge, with the edge times."""
+    clock = wave["v(clk)"]
+    if np.ptp(clock) < 0.5:
+        raise MeasureError("the clock does not toggle")
+    edges = crossings(wave["time"], clock, _middle(clock), rising=False)
+    edges = edges[edges - SAMPLE_LEAD_S >= wave["time"][0]]
     if edges.size < 2:
         raise MeasureError("the clock has fewer than two falling edges")
-    instants = edges + HOLD_S
-    instants = instants[instants <= wave["time"][-1]]
-    held = sample(wave["time"], wave[positive], instants) - sample(wave["time"], wave[negative], instants)
-    return edges[: instants.size], held
+    instants = edges - SAMPLE_LEAD_S
+    return edges, sample(wave["time"], wave[positive], instants) - sample(wave["time"], wave[negative], instants)
 
 
-def response(impulse, frequency, clock=CLOCK_HZ):
+def response(impulse, frequency, clock):
     """DTFT of a sampled impulse response at the given frequencies."""
     n = np.arange(len(impulse))
     return np.exp(-2j * np.pi * np.outer(np.atleast_1d(frequency), n) / clock) @ impulse
 
 
-def cutoff_hz(impulse, clock=CLOCK_HZ):
+def cutoff_hz(impulse, clock):
     """First frequency at which the response falls 3.01 dB under its DC value."""
     impulse = np.asarray(impulse, dtype=float)
     dc = abs(response(impulse, 0.0, clock)[0])
@@ -100,8 +120,8 @@ def cutoff_hz(impulse, clock=CLOCK_HZ):
     return (low + high) / 2
 
 
-def step_figures(output, stimulus, settle=8, clock=CLOCK_HZ):
-    """Gain in dB and cutoff in Hz from held output and input samples around one input step.
+def step_figures(output, stimulus, clock, settle=8):
+    """Gain in dB and cutoff in Hz from output and input samples around one input step.
 
     Both come from the DTFT of the first difference of the output, taken from the last sample
     before the step to the end of the record; the gain is its value at DC."""
@@ -131,9 +151,25 @@ def tone(samples, cycles):
     return 2 * abs(spectrum[cycles]) / len(samples)
 
 
+def tone_cycles(frequency, period, length):
+    """Whole cycles that a tone makes in a record of length samples; it must make a whole number."""
+    cycles = frequency * period * length
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-3:
+        raise MeasureError(f"a {frequency / 1e3:g} kHz tone makes {cycles:.4f} cycles in {length} samples "
+                           f"of {period * 1e9:.3f} ns, not a whole number")
+    return round(cycles)
+
+
+def fundamental(samples, cycles):
+    """Amplitude of the tone of the given cycles, which must be the strongest component of the record."""
+    samples = np.asarray(samples, dtype=float)
+    level = tone(samples, cycles)
+    strongest = 1 + np.argmax(np.abs(np.fft.rfft(samples - samples.mean()))[1:])
+    if level <= 0 or strongest != cycles:
+        raise MeasureError(f"the strongest component makes {strongest} cycles in the record, not {cycles}")
+    return level
+
+
 def harmonic_dbc(samples, cycles, order):
     """Level of a harmonic against the fundamental, for a tone of a whole number of cycles."""
-    fundamental = tone(samples, cycles)
-    if fundamental <= 0:
-        raise MeasureError("the record holds no fundamental")
-    return 20 * np.log10(max(tone(samples, order * cycles), 1e-15) / fundamental)
+    return 20 * np.log10(max(tone(samples, order * cycles), 1e-15) / fundamental(samples, cycles))

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from .waveform import MeasureError, main, run_folder
+from .waveform import MeasureError, main, read, run_folder
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -26,32 +26,6 @@ WHITE_BAND = (1e6, 10e6)
 # ---------------------------------------------------------------------------
 # Files
 # ---------------------------------------------------------------------------
-
-def read_spectrum(path, names):
-    """Columns of a wrdata file over frequency, as {name: array} with the frequency first."""
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds no data")
-    header = [word.lower() for word in lines[0].split()]
-    try:
-        rows = [[float(word) for word in line.split()] for line in lines[1:]]
-    except ValueError as error:
-        raise MeasureError(f"{path} has a line that is not numbers: {error}") from None
-    if any(len(row) != len(header) for row in rows):
-        raise MeasureError(f"{path} has a row that does not match its {len(header)} names")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds a value that is not finite")
-    wanted = ["frequency", *names]
-    if missing := [name for name in wanted if name not in header]:
-        raise MeasureError(f"{path} lacks {', '.join(missing)} (it has {', '.join(header)})")
-    columns = {name: data[:, header.index(name)] for name in wanted}
-    if columns["frequency"][0] <= 0 or np.any(np.diff(columns["frequency"]) <= 0):
-        raise MeasureError(f"{path}: the frequencies do not rise from above zero")
-    return columns
-
 
 def read_values(path, names):
     """Values that ngspice printed as 'name = value', one a line."""
@@ -208,7 +182,7 @@ def estimate(kelvin, unit_farad, ota1, ota2):
 # ---------------------------------------------------------------------------
 
 def spectrum(folder, tap, column="amplifiers"):
-    columns = read_spectrum(folder / f"noise_{tap}.txt", [column])
+    columns = read(folder / f"noise_{tap}.txt", [column], scale="frequency")
     return columns["frequency"], columns[column]
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import MeasureError, main, run_folder
+from .waveform import MeasureError, main, read, run_folder
 
 NETWORKS = ["p1pc", "p1m", "p2a", "p2", "reset"]
 
@@ -22,41 +22,10 @@ LOOPS = {
 # Files
 # ---------------------------------------------------------------------------
 
-def table(path, scale):
-    """Header and numbers of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds no data")
-    header = [word.lower() for word in lines[0].split()]
-    if header[0] != scale:
-        raise MeasureError(f"{path} starts with {header[0]}, not {scale}")
-    rows = [line.split() for line in lines[1:]]
-    if any(len(row) != len(header) for row in rows):
-        raise MeasureError(f"{path} has a row without {len(header)} columns")
-    try:
-        data = np.array([[float(word) for word in row] for row in rows])
-    except ValueError as error:
-        raise MeasureError(f"{path} has a line that is not numbers: {error}") from None
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: {scale} does not rise")
-    return header, data
-
-
 def loop_gain(path, name):
     """Frequency and the complex loop gain held in columns NAME_re and NAME_im."""
-    header, data = table(path, "frequency")
-    if data[0, 0] <= 0:
-        raise MeasureError(f"{path}: frequency is not positive")
-    try:
-        real, imag = header.index(f"{name}_re"), header.index(f"{name}_im")
-    except ValueError:
-        raise MeasureError(f"{path} lacks the loop gain {name}") from None
-    return data[:, 0], data[:, real] + 1j * data[:, imag]
+    columns = read(path, [f"{name}_re", f"{name}_im"], scale="frequency")
+    return columns["frequency"], columns[f"{name}_re"] + 1j * columns[f"{name}_im"]
 
 
 # ---------------------------------------------------------------------------
@@ -103,10 +72,10 @@ def worst(results):
 
 def operating_error_mv(path):
     """Largest drift of any node from the operating point to the end of the transient."""
-    header, data = table(path, "time")
-    if data.shape[1] < 2:
+    nodes = [values for name, values in read(path).items() if name != "time"]
+    if not nodes:
         raise MeasureError(f"{path} holds no node")
-    return 1000 * float(np.max(np.abs(data[-1, 1:] - data[0, 1:])))
+    return 1000 * max(abs(values[-1] - values[0]) for values in nodes)
 
 
 # ---------------------------------------------------------------------------

@@ -20,32 +20,41 @@ def run_folder():
     return Path(folder)
 
 
-def read(path, names):
+def read(path, names=None, scale="time"):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns {name: array} for time and each requested vector, in file order."""
+    The first column must be the scale (time, which may not run backwards, or frequency, which
+    must rise from above zero); scale=None reads a file without one. Returns {name: array} for
+    the scale and each requested vector, or for every column when names is None."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
-    lines = path.read_text(errors="replace").splitlines()
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
     if len(lines) < 3:
         raise MeasureError(f"{path} holds no data")
     header = [word.lower() for word in lines[0].split()]
+    rows = [line.split() for line in lines[1:]]
+    if any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path} has a row that does not match its {len(header)} columns of names")
     try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+        data = np.array([[float(word) for word in row] for row in rows])
     except ValueError as error:
         raise MeasureError(f"{path} has a line that is not numbers: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise MeasureError(f"{path} has {data.shape[-1] if data.ndim == 2 else 0} columns under {len(header)} names")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds a value that is not finite")
     columns = {name: data[:, index] for index, name in enumerate(header)}
-    wanted = ["time", *[name.lower() for name in names]]
+    if scale is not None:
+        if header[0] != scale:
+            raise MeasureError(f"{path} starts with {header[0]}, not {scale}")
+        if scale == "time" and np.any(np.diff(columns["time"]) < 0):
+            raise MeasureError(f"{path}: time runs backwards")
+        if scale == "frequency" and (columns["frequency"][0] <= 0 or np.any(np.diff(columns["frequency"]) <= 0)):
+            raise MeasureError(f"{path}: the frequencies do not rise from above zero")
+    if names is None:
+        return columns
+    wanted = ([scale] if scale else []) + [name.lower() for name in names]
     if missing := [name for name in wanted if name not in columns]:
         raise MeasureError(f"{path} lacks {', '.join(missing)} (it has {', '.join(header)})")
-    time = columns["time"]
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
     return {name: columns[name] for name in wanted}
 
 

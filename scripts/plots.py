@@ -14,7 +14,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from measure.filter import adc_samples, response  # noqa: E402
+from measure.filter import clock_period, response, sampled  # noqa: E402
 from measure.tests.synthetic import biquad_samples  # noqa: E402
 from measure.waveform import read  # noqa: E402
 
@@ -22,9 +22,10 @@ DESIGN = (20 / 30, 5 / 30, 14 / 30, 13 / 30)
 
 
 def step_plots(folder, out):
-    wave = read(folder / "step.txt", ["v(clk)", "v(adcp)", "v(adcn)", "v(inp)", "v(inn)"])
-    edges, output = adc_samples(wave)
-    _, stimulus = adc_samples(wave, "v(inp)", "v(inn)")
+    wave = read(folder / "step.txt", ["v(clk)", "v(outp)", "v(outn)", "v(inp)", "v(inn)"])
+    clock = 1 / clock_period(wave)
+    edges, output = sampled(wave)
+    _, stimulus = sampled(wave, "v(inp)", "v(inn)")
     first = np.flatnonzero(np.abs(np.diff(stimulus)) > 0.05)[0] + 1
     ideal = biquad_samples(stimulus[first - 8:], *DESIGN)
     ideal = ideal - ideal[0] + output[first - 8]
@@ -32,7 +33,7 @@ def step_plots(folder, out):
     axes.step((edges[first - 8:] - edges[first]) * 1e6, output[first - 8:] * 1e3, where="post", label="transistors, tt")
     axes.step((edges[first - 8:] - edges[first]) * 1e6, ideal * 1e3, where="post", linestyle="--", label="ideal ratios")
     axes.set_xlabel("time after the input step (us)")
-    axes.set_ylabel("held output (mV differential)")
+    axes.set_ylabel("output (mV differential)")
     axes.grid(alpha=0.3)
     axes.legend()
     figure.tight_layout()
@@ -40,11 +41,11 @@ def step_plots(folder, out):
 
     impulse = np.diff(output[first - 1:])
     frequency = np.linspace(1e3, 10e6, 800)
-    measured = np.abs(response(impulse, frequency)) / 0.1
+    measured = np.abs(response(impulse, frequency, clock)) / 0.1
     ideal_impulse = np.diff(biquad_samples(np.r_[np.zeros(8), np.ones(400)], *DESIGN)[7:])
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     axes.semilogx(frequency / 1e6, 20 * np.log10(measured), label="transistors, tt")
-    axes.semilogx(frequency / 1e6, 20 * np.log10(np.abs(response(ideal_impulse, frequency))), "--", label="ideal ratios")
+    axes.semilogx(frequency / 1e6, 20 * np.log10(np.abs(response(ideal_impulse, frequency, clock))), "--", label="ideal ratios")
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("gain (dB)")
     axes.set_ylim(-30, 15)
@@ -55,10 +56,10 @@ def step_plots(folder, out):
 
 
 def wakeup_plot(folder, out):
-    wave = read(folder / "wakeup.txt", ["v(clk)", "v(adcp)", "v(adcn)", "v(ready)", "v(pd)"])
-    edges, held = adc_samples(wave)
+    wave = read(folder / "wakeup.txt", ["v(clk)", "v(outp)", "v(outn)", "v(ready)", "v(pd)"])
+    edges, output = sampled(wave)
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.step(edges * 1e6, held * 1e3, where="post", label="held output")
+    axes.step(edges * 1e6, output * 1e3, where="post", label="output")
     axes.plot(wave["time"] * 1e6, wave["v(pd)"] * 100, label="pd (x100)")
     axes.plot(wave["time"] * 1e6, wave["v(ready)"] * 100, label="ready (x100)")
     axes.set_xlabel("time (us)")

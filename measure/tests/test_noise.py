@@ -7,9 +7,9 @@ import pytest
 
 from measure import noise
 from measure.noise import (BOLTZMANN, CIN, C1, C2, CINT, CQ, band_power, energy, estimate, loop,
-                           operating_error_mv, operating_offset_mv, read_spectrum)
+                           operating_error_mv, operating_offset_mv)
 from measure.tests.synthetic import biquad_samples
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, read
 
 K_IN, K_1, K_2, K_Q = CIN / CINT, C1 / CINT, C2 / CINT, CQ / CINT
 KELVIN = 398.15
@@ -260,7 +260,7 @@ def test_garbled_spectrum_fails(tmp_path, text, match):
     path = tmp_path / "noise_ota1_p2_x.txt"
     path.write_text(text)
     with pytest.raises(MeasureError, match=match):
-        read_spectrum(path, ["amplifiers"])
+        read(path, ["amplifiers"], scale="frequency")
 
 
 def test_garbled_values_fail(tmp_path, monkeypatch):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import tones, wakeup
-from measure.tests.synthetic import clocked_record
+from measure.tests.synthetic import clocked_record, macro_file
 from measure.waveform import MeasureError
 
 
@@ -43,7 +43,7 @@ def test_wake_run_too_short_fails():
 
 def wave_of(samples, ready_at):
     time, clock, held = clocked_record(samples)
-    return {"time": time, "v(clk)": clock, "v(adcp)": 0.9 + held / 2, "v(adcn)": 0.9 - held / 2,
+    return {"time": time, "v(clk)": clock, "v(outp)": 0.9 + held / 2, "v(outn)": 0.9 - held / 2,
             "v(ready)": np.where(time > ready_at, 1.8, 0.0)}
 
 
@@ -71,3 +71,57 @@ def test_rejection_of_two_known_tones():
     n = np.arange(64)
     samples = 0.08 * np.sin(2 * np.pi * n / 64) + 0.08 / 14.6 * np.sin(2 * np.pi * 13 * n / 64 + 1)
     assert 20 * np.log10(tones.tone(samples, 1) / tones.tone(samples, 13)) == pytest.approx(20 * np.log10(14.6), abs=1e-6)
+
+
+def printed(module, function, folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    module.main(function)
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+
+
+# The decks' tones stay at 312.5 kHz and 4.0625 MHz, so at 10 MHz they make twice the cycles.
+@pytest.mark.parametrize("clock_hz, cycles", [(20e6, 2), (10e6, 4)])
+def test_distortion_bench_at_two_clock_rates(tmp_path, monkeypatch, capsys, clock_hz, cycles):
+    count = int(8e-6 * clock_hz) + 128
+    n = np.arange(count)
+    phase = 2 * np.pi * cycles * n / 128
+    output = 0.4 * np.sin(phase) + 0.4e-3 * np.sin(3 * phase + 0.3) + 4e-3 * np.sin(2 * phase)
+    macro_file(tmp_path / "distortion.txt", clock_hz, output)
+    figures = printed(tones, tones.distortion, tmp_path, monkeypatch, capsys)
+    assert figures["hd3_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert figures["hd2_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert figures["out_mvppd"] == pytest.approx(800, rel=1e-3)
+
+
+def test_distortion_bench_with_the_tone_off_its_bin_fails(tmp_path, monkeypatch):
+    n = np.arange(300)
+    macro_file(tmp_path / "distortion.txt", 20e6, 0.4 * np.sin(2 * np.pi * 3 * n / 128))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="strongest"):
+        tones.distortion()
+
+
+@pytest.mark.parametrize("clock_hz", [20e6, 10e6])
+def test_function_bench_at_two_clock_rates(tmp_path, monkeypatch, capsys, clock_hz):
+    count = int(4e-6 * clock_hz) + 64
+    seconds = np.arange(count) / clock_hz
+    output = 0.08 * np.sin(2 * np.pi * 312.5e3 * seconds) + 0.008 * np.sin(2 * np.pi * 4.0625e6 * seconds + 1)
+    columns = {"v(vdd)": lambda time: np.full(time.size, 1.8), "isupply": lambda time: 1e-3 + 0 * time}
+    macro_file(tmp_path / "function.txt", clock_hz, output, columns)
+    figures = printed(tones, tones.function, tmp_path, monkeypatch, capsys)
+    assert figures["rejection_db"] == pytest.approx(20.0, abs=1e-3)
+    assert figures["passband_mvppd"] == pytest.approx(160, rel=1e-6)
+    assert figures["active_mw"] == pytest.approx(1.8, rel=1e-6)
+
+
+def test_wakeup_bench_end_to_end(tmp_path, monkeypatch, capsys):
+    edges, output = exponential_wake(0.004)
+    asleep = lambda time: np.where(time < 0.5e-6, 30e-6, 1e-3)
+    columns = {"v(pd)": lambda time: np.where(time < 0.5e-6, 1.8, 0.0), "v(vcm)": lambda time: np.full(time.size, 0.9),
+               "isupply": asleep}
+    macro_file(tmp_path / "wakeup.txt", 20e6, output, columns, ready_s=1.5e-6, common=0.91)
+    figures = printed(wakeup, wakeup.measure, tmp_path, monkeypatch, capsys)
+    assert figures["error_pct"] == pytest.approx(0.4, rel=0.02)
+    assert figures["settled_mv"] == pytest.approx(400, rel=1e-3)
+    assert figures["outcm_error_mv"] == pytest.approx(10, abs=1e-6)
+    assert figures["ipd_ua"] == pytest.approx(30, rel=1e-6)
