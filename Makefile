@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views test pytest signoff typical plots clean
+.PHONY: all views test pytest signoff typical plots crossings assist-off powerdown clean
 
 all: views
 
@@ -27,7 +27,7 @@ build/sequencer/sequencer.sp: rtl/sequencer.sv scripts/sequencer_netlist.py
 test: views pytest signoff
 
 pytest:
-	$(PYTHON) -m pytest -q measure
+	$(PYTHON) -m pytest -q measure sweeps
 
 signoff: views
 	@echo "== open items (signoff/pending)"; cat signoff/pending
@@ -45,6 +45,37 @@ plots:
 	$(PYTHON) -m scripts.plots build/signoff/dalquad/spec --out doc/plots
 	$(PYTHON) scripts/results_table.py build/signoff/dalquad/spec/values.csv
 	$(PYTHON) scripts/run_times.py build/signoff/dalquad/spec
+
+# ---------------------------------------------------------------------------
+# Sweeps outside CI, results in build/sweeps/
+# ---------------------------------------------------------------------------
+
+SWEEP_JOBS       ?= 4
+CROSSING_BENCHES ?= tgate clock_gen main_ota aux_ota aux_ota_step startup integrator step
+ASSIST_BENCHES   ?= integrator distortion
+ASSIST_CORNER    ?= ss_cold
+ASSIST_COPY      := build/sweeps/assist_off/project
+POWERDOWN_CORNER ?= ff_hot
+
+# every bench named at the crossings that sweeps/crossings.toml adds
+crossings:
+	$(PYTHON) sweeps/crossings.py --jobs $(SWEEP_JOBS) $(CROSSING_BENCHES)
+
+# the same benches on a copy whose assisting capacitors are disconnected
+assist-off:
+	rm -rf $(ASSIST_COPY)
+	mkdir -p $(ASSIST_COPY)
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(ASSIST_COPY)
+	patch -d $(ASSIST_COPY) -p1 --quiet < sweeps/assist_off.patch
+	$(PYTHON) sweeps/assist_off.py --copy $(ASSIST_COPY) --corner $(ASSIST_CORNER) --jobs $(SWEEP_JOBS) $(ASSIST_BENCHES)
+
+# supply current of each block in power-down, clock running
+powerdown:
+	$(PYTHON) sweeps/powerdown.py
+	$(SIGNOFF) sim sweeps/powerdown.toml powerdown --corner $(POWERDOWN_CORNER) --samples 0 -j 1 \
+	    --out build/sweeps/powerdown/run | tee build/sweeps/powerdown.log
+	$(PYTHON) sweeps/powerdown.py --corner $(POWERDOWN_CORNER) \
+	    --table build/sweeps/powerdown/run/spec/powerdown/$(POWERDOWN_CORNER)/run.log
 
 clean:
 	rm -rf build
