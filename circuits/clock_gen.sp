@@ -8,39 +8,42 @@
 * Plain static CMOS, one device per position, to keep the transistor count
 * of the whole-circuit transients low.
 
-.subckt cg_inv a y vdd vss wn=0.65 wp=1.3 l=0.15
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+* PMOS at 0.18 um, 1.4 times wider: at 0.15 um a pfet_01v8 leaks about
+* 185 nA/um at ff and 125 C (1.25 nA/um at 0.18 um), which gave the block
+* 17 uA in power-down. The width keeps its drive at ss and -40 C.
+.subckt cg_inv a y vdd vss wn=0.65 wp=1.8 l=0.15 lp=0.18
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l}  ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends cg_inv
 
-.subckt cg_nor2 a b y vdd vss wn=0.65 wp=2.6
+.subckt cg_nor2 a b y vdd vss wn=0.65 wp=3.6
 xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb y b m   vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y b m   vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends cg_nor2
 
-.subckt cg_nand2 a b y vdd vss wn=1.3 wp=1.3
+.subckt cg_nand2 a b y vdd vss wn=1.3 wp=1.8
 xna y a m   vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 xnb m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends cg_nand2
 
 * delay stage: two long-channel inverters
 .subckt cg_delay a y vdd vss l=1
-x1 a m vdd vss cg_inv wn=0.42 wp=0.42 l={l}
-x2 m y vdd vss cg_inv wn=0.42 wp=0.84 l={l}
+x1 a m vdd vss cg_inv wn=0.42 wp=0.42 l={l} lp={l}
+x2 m y vdd vss cg_inv wn=0.42 wp=0.84 l={l} lp={l}
 .ends cg_delay
 
 * driver: a 1-2-8 buffer and a 1-4 inverter from the same node, so the
 * complement leads by about one stage
 .subckt cg_driver a y yb vdd vss
-x1 a  m1 vdd vss cg_inv wn=1   wp=2
-x2 m1 y  vdd vss cg_inv wn=4   wp=8
-x3 a  m2 vdd vss cg_inv wn=0.65 wp=1.3
-x4 m2 m3 vdd vss cg_inv wn=1   wp=2
-x5 m3 yb vdd vss cg_inv wn=4   wp=8
+x1 a  m1 vdd vss cg_inv wn=1    wp=2.8
+x2 m1 y  vdd vss cg_inv wn=4    wp=11.2
+x3 a  m2 vdd vss cg_inv wn=0.65 wp=1.8
+x4 m2 m3 vdd vss cg_inv wn=1    wp=2.8
+x5 m3 yb vdd vss cg_inv wn=4    wp=11.2
 .ends cg_driver
 
 * --------------------------------------------------------------------------
