@@ -4,12 +4,17 @@
 
 import numpy as np
 
-from .waveform import MeasureError, crossings, sample
+from .waveform import MeasureError, crossings, window_mean
 
 # The macro's output is read this long before clk falls, while the bench ADC's
 # switch is still closed and p1m still connects integrator 2 to the port. The
 # ADC's held value after the edge carries its switch's charge injection.
 SAMPLE_LEAD_S = 1e-9
+# The output is averaged over the nanosecond that ends there. ngspice's
+# trapezoidal steps leave a point-to-point alternation of some 40 uV on it,
+# which a single point would carry into the harmonics, and 1 ns holds two of
+# the 0.5 ns steps.
+SAMPLE_WINDOW_S = 1e-9
 # fewest clock periods, and their largest spread about the median, that give a clock rate
 CLOCK_PERIODS = 8
 PERIOD_SPREAD = 0.01
@@ -81,16 +86,19 @@ def clock_period(wave):
 
 
 def sampled(wave, positive="v(outp)", negative="v(outn)"):
-    """The differential value SAMPLE_LEAD_S before each falling clock edge, with the edge times."""
+    """The differential value over SAMPLE_WINDOW_S up to SAMPLE_LEAD_S before each falling clock
+    edge, with the edge times."""
     clock = wave["v(clk)"]
     if np.ptp(clock) < 0.5:
         raise MeasureError("the clock does not toggle")
     edges = crossings(wave["time"], clock, _middle(clock), rising=False)
-    edges = edges[edges - SAMPLE_LEAD_S >= wave["time"][0]]
+    edges = edges[edges - SAMPLE_LEAD_S - SAMPLE_WINDOW_S >= wave["time"][0]]
     if edges.size < 2:
         raise MeasureError("the clock has fewer than two falling edges")
     instants = edges - SAMPLE_LEAD_S
-    return edges, sample(wave["time"], wave[positive], instants) - sample(wave["time"], wave[negative], instants)
+    time = wave["time"]
+    return edges, (window_mean(time, wave[positive], instants, SAMPLE_WINDOW_S)
+                   - window_mean(time, wave[negative], instants, SAMPLE_WINDOW_S))
 
 
 def response(impulse, frequency, clock):

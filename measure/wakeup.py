@@ -4,8 +4,8 @@
 
 import numpy as np
 
-from .filter import SAMPLE_LEAD_S, check_clock_runs, release_time, sampled
-from .waveform import MeasureError, crossings, main, read, run_folder
+from .filter import SAMPLE_LEAD_S, SAMPLE_WINDOW_S, check_clock_runs, release_time, sampled
+from .waveform import MeasureError, crossings, main, read, run_folder, window_mean
 
 AFTER_S = 3e-6
 TAIL_S = (4.5e-6, 6.0e-6)
@@ -34,8 +34,9 @@ def measure():
     release = falls[0]
     edges, output = sampled(wave)
     error, ripple, settled = settling(edges, output, release)
-    instant = edges[edges <= release + AFTER_S][-1] - SAMPLE_LEAD_S
-    common = np.interp(instant, time, (wave["v(outp)"] + wave["v(outn)"]) / 2) - np.interp(instant, time, wave["v(vcm)"])
+    instant = [edges[edges <= release + AFTER_S][-1] - SAMPLE_LEAD_S]
+    common = (window_mean(time, (wave["v(outp)"] + wave["v(outn)"]) / 2, instant, SAMPLE_WINDOW_S)
+              - window_mean(time, wave["v(vcm)"], instant, SAMPLE_WINDOW_S))[0]
     asleep = (time > 0.1e-6) & (time < release - 10e-9)
     if asleep.sum() < 2:
         raise MeasureError("the run holds no power-down interval")

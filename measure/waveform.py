@@ -75,6 +75,19 @@ def sample(time, signal, instants):
     return np.interp(instants, time, signal)
 
 
+def window_mean(time, signal, ends, width):
+    """Mean of the signal, linear between its points, over the width that ends at each instant."""
+    ends = np.asarray(ends, dtype=float)
+    if ends.size and (ends.min() - width < time[0] or ends.max() > time[-1]):
+        raise MeasureError("an averaging window lies outside the record")
+    means = []
+    for end in ends:
+        inside = (time > end - width) & (time < end)
+        points = np.r_[end - width, time[inside], end]
+        means.append(np.trapezoid(np.interp(points, time, signal), points) / width)
+    return np.array(means)
+
+
 def report(figures):
     """Print figures as signoff reads them, one 'name = value' a line."""
     for name, value in figures.items():

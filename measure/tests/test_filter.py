@@ -11,7 +11,7 @@ from measure import step
 from measure.filter import (clock_period, cutoff_hz, fundamental, harmonic_dbc, sampled, step_figures, tone,
                             tone_cycles)
 from measure.tests.synthetic import biquad_samples, clocked_record, design, macro_file
-from measure.waveform import MeasureError, read
+from measure.waveform import MeasureError, read, window_mean
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 NAMES = ["v(clk)", "v(adcp)", "v(adcn)", "v(inp)", "v(inn)"]
@@ -83,6 +83,26 @@ def test_samples_are_differential():
     wave = {"time": time, "v(clk)": clock, "v(outp)": 0.9 + output / 2, "v(outn)": 0.9 - output / 2}
     _, samples = sampled(wave)
     assert np.allclose(samples, values[: len(samples)], atol=1e-12)
+
+
+def test_an_alternation_of_the_time_steps_is_averaged_out():
+    # ngspice's trapezoidal steps leave the held output alternating by 40 uV from point to point
+    values = np.linspace(-0.2, 0.2, 12)
+    time, clock, output = clocked_record(values, rest=np.full(12, 0.5))
+    output = output + 20e-6 * (-1) ** np.arange(time.size)
+    wave = {"time": time, "v(clk)": clock, "v(outp)": output, "v(outn)": np.zeros_like(output)}
+    _, samples = sampled(wave)
+    assert np.allclose(samples, values[: len(samples)], atol=1e-9)
+
+
+def test_window_mean_of_a_ramp_and_a_step():
+    time = np.linspace(0, 10e-9, 21)
+    ramp = time * 1e9
+    assert window_mean(time, ramp, [3e-9, 7.3e-9], 1e-9) == pytest.approx([2.5, 6.8], abs=1e-12)
+    step = np.where(time < 5e-9, 0.0, 1.0)
+    assert window_mean(time, step, [7e-9, 4.5e-9], 2e-9) == pytest.approx([1.0, 0.0], abs=1e-12)
+    with pytest.raises(MeasureError, match="outside"):
+        window_mean(time, ramp, [0.5e-9], 1e-9)
 
 
 def test_a_clock_that_never_toggles_fails():
