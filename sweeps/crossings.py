@@ -51,12 +51,23 @@ def spec_rows(config):
         for row in data.get("spec", []):
             if row["name"] not in seen:
                 seen.add(row["name"])
-                limit = " and ".join([f">= {row['min']:g}" for _ in ("min",) if "min" in row]
-                                     + [f"<= {row['max']:g}" for _ in ("max",) if "max" in row])
-                found.append((row["name"], row["figure"], limit + " (stretch)" * bool(row.get("stretch")), row.get("unit", "")))
+                bounds = []
+                if "min" in row:
+                    bounds.append(f">= {row['min']:g}")
+                if "max" in row:
+                    bounds.append(f"<= {row['max']:g}")
+                limit = " and ".join(bounds) + " (stretch)" * bool(row.get("stretch"))
+                found.append((row["name"], row["figure"], limit, row.get("unit", "")))
 
     visit(config)
     return found
+
+
+def failure(result):
+    """Why a run has no figures, or nothing."""
+    if result["fault"] == "not run":
+        return "not run"
+    return f"run failed: {result['fault']}" if result["fault"] else ""
 
 
 def table(config, out, benches, corners):
@@ -71,7 +82,7 @@ def table(config, out, benches, corners):
             if name in result["rows"]:
                 cells.append(verdict(*result["rows"][name]))
             else:
-                cells.append(f"run failed: {result['fault']}" if result["fault"] else "no verdict")
+                cells.append(failure(result) or "no verdict")
         lines.append([name, limit, unit, *cells])
     figures = []
     for bench in benches:
@@ -80,8 +91,7 @@ def table(config, out, benches, corners):
             figures.append([f"{bench}.{name}", *(results[bench, corner]["figures"].get(name, "") for corner in corners)])
         faults = [corner for corner in corners if results[bench, corner]["fault"]]
         if faults or not names:
-            figures.append([bench, *(f"run failed: {results[bench, corner]['fault']}" if results[bench, corner]["fault"] else ""
-                                     for corner in corners)])
+            figures.append([bench, *(failure(results[bench, corner]) for corner in corners)])
         if any(results[bench, corner]["more"] for corner in corners):
             figures.append([f"{bench}, not shown", *(results[bench, corner]["more"] + " more, in its run.log" * bool(results[bench, corner]["more"])
                                                      for corner in corners)])
