@@ -41,8 +41,8 @@ x2 m y vdd vss cg_inv wn=0.42 wp=0.84 l={l} lp={l}
 .subckt cg_driver a y yb vdd vss
 x1 a  m1 vdd vss cg_inv wn=1    wp=2.8
 x2 m1 y  vdd vss cg_inv wn=4    wp=11.2
-x3 a  m2 vdd vss cg_inv wn=0.65 wp=1.8
-x4 m2 m3 vdd vss cg_inv wn=1    wp=2.8
+x3 a  m2 vdd vss cg_inv wn=0.8  wp=1.8
+x4 m2 m3 vdd vss cg_inv wn=1    wp=3.2
 x5 m3 yb vdd vss cg_inv wn=4    wp=11.2
 .ends cg_driver
 
@@ -60,20 +60,23 @@ xclki  clkb   clki   vdd vss cg_inv
 * non-overlap latch
 * Each NOR waits for the other side's late phase at the driver output, so
 * the gap covers the drivers and the early-phase delay.
+* xf, xl, xd1_4 and xd2_2 are a little shorter than the stages around them.
+* They make up for the larger driver inputs of the 0.18 um PMOS, so every
+* gap, lead and width stays within 0.06 ns of its value with 0.15 um PMOS.
 xnor1  clkb   p2f    p1r    vdd vss cg_nor2
 xnor2  clki   p1f    p2r    vdd vss cg_nor2
-xf1    p1     p1f    vdd vss cg_delay l=0.35
-xf2    p2     p2f    vdd vss cg_delay l=0.35
+xf1    p1     p1f    vdd vss cg_delay l=0.27
+xf2    p2     p2f    vdd vss cg_delay l=0.27
 
 * early phases lead by one delay stage
-xl1    p1r    p1i    vdd vss cg_delay l=0.35
-xl2    p2r    p2i    vdd vss cg_delay l=0.35
+xl1    p1r    p1i    vdd vss cg_delay l=0.325
+xl2    p2r    p2i    vdd vss cg_delay l=0.325
 
 * p1pc: 4 delay stages
 xd1_1  p1i    d1_1   vdd vss cg_delay
 xd1_2  d1_1   d1_2   vdd vss cg_delay
 xd1_3  d1_2   d1_3   vdd vss cg_delay
-xd1_4  d1_3   d1_4   vdd vss cg_delay
+xd1_4  d1_3   d1_4   vdd vss cg_delay l=0.92
 xd1_n  d1_4   d1_b   vdd vss cg_inv
 xpcn   p1i    d1_b   p1pcn  vdd vss cg_nand2
 xpc    p1pcn  p1pci  vdd vss cg_inv
@@ -87,7 +90,7 @@ xm     p1mn   p1mi   vdd vss cg_inv
 * A longer assist lets the main OTA draw back the charge that the
 * assisting capacitor has delivered.
 xd2_1  p2i    d2_1   vdd vss cg_delay
-xd2_2  d2_1   d2_2   vdd vss cg_delay
+xd2_2  d2_1   d2_2   vdd vss cg_delay l=0.9
 xd2_n  d2_2   d2_b   vdd vss cg_inv
 xan    p2i    d2_b   p2an   vdd vss cg_nand2
 xa     p2an   p2ai   vdd vss cg_inv
