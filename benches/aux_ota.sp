@@ -91,7 +91,10 @@ let middle = floor(last/2)
 let out_low_v = v(out)[0]
 let out_mid_v = v(out)[middle]
 let out_high_v = v(out)[last]
-print track_error_mv out_low_v out_mid_v out_high_v
+let in_span = v(in)[last] - v(in)[0]
+let gain_error_pct = 100*abs((out_high_v - out_low_v)/in_span - 1)
+let offset_mv = 1000*abs(error[middle])
+print track_error_mv out_low_v out_mid_v out_high_v gain_error_pct offset_mv
 
 * quiescent and power-down supply current
 tran 1n 400n

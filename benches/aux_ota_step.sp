@@ -57,25 +57,31 @@ end
 let window_ns = window*1e9
 let vc = v(common)[0]
 
+* The load is judged against the follower's input, the value that it must
+* reach, so that a gain error of the follower counts as missing charge.
 let t_up = 41n + window
 let t_down = 141n + window
 meas tran pre_up find v(pre) at=$&t_up
+meas tran target_up find v(in) at=$&t_up
 meas tran final_up find v(pre) at=89n
 meas tran pre_down find v(pre) at=$&t_down
+meas tran target_down find v(in) at=$&t_down
 meas tran final_down find v(pre) at=189n
 meas tran isource max i(vout) from=40n to=90n
 meas tran isink min i(vout) from=140n to=190n
 
-let pc_up_pct = 100*(pre_up - vc)/(final_up - vc)
-let pc_down_pct = 100*(pre_down - vc)/(final_down - vc)
+let pc_up_pct = 100*(pre_up - vc)/(target_up - vc)
+let pc_down_pct = 100*(pre_down - vc)/(target_down - vc)
 let pc_share_pct = min(pc_up_pct, pc_down_pct)
 let isource_ma = 1e3*isource
 let isink_ma = -1e3*isink
 let ipeak_ma = min(isource_ma, isink_ma)
 let final_up_v = final_up
 let final_down_v = final_down
+let settle_up_mv = 1000*(final_up - target_up)
+let settle_down_mv = 1000*(final_down - target_down)
 print window_ns pc_up_pct pc_down_pct pc_share_pct
-print isource_ma isink_ma ipeak_ma final_up_v final_down_v
+print isource_ma isink_ma ipeak_ma final_up_v final_down_v settle_up_mv settle_down_mv
 .endc
 
 .end
