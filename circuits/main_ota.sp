@@ -109,8 +109,13 @@ xsinkp   sinkp  cmfb   vss    vss  sky130_fd_pr__nfet_01v8     w=25     l=1    n
 * 0.25 pF a side: in p1pc the first OTA's output is almost unloaded, because
 * C2 hangs on the follower, and the loop crossed at 400 to 550 MHz with
 * 54 to 56 deg. The extra load costs about 8 % of GBW into the ADC.
-xcop     outp   vss    sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcon     outn   vss    sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcop     outp   leadp  sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcon     outn   leadn  sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* 1.2 kohm in series puts a zero near 0.5 GHz. It keeps the margin of the
+* p1pc loop, where the output is nearly unloaded, and costs no GBW into the
+* heavy p1 load.
+xrlp     leadp  vss    vss    sky130_fd_pr__res_high_po w=1.41 l=4
+xrln     leadn  vss    vss    sky130_fd_pr__res_high_po w=1.41 l=4
 
 * --------------------------------------------------------------------------
 * Switched-capacitor CMFB

@@ -13,7 +13,8 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20),
+    "polyres": (66, 13),
 }
 LABELS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
@@ -28,6 +29,7 @@ STRAP_GAP = 0.34    # diffusion to gate strap: end cap plus poly spacing
 STRAP     = 0.33
 TAP       = 0.47
 M1_STRAP  = 0.26
+HEAD      = 2.08    # res_high_po poly beyond its body: 2.0 um contact slot, 0.08 surround
 
 # cut size, spacing, (lower enclosure, its long side), (upper enclosure, its long side)
 VIAS = {
@@ -238,7 +240,7 @@ def mos(drawing, kind, x, y, w, l, gates, strips, sides=None, reach=None, lvt=Fa
 
 
 # ---------------------------------------------------------------------------
-# Taps, rings and capacitors
+# Taps, rings, capacitors and resistors
 # ---------------------------------------------------------------------------
 
 def tap_strip(drawing, kind, x1, y1, x2, y2, net):
@@ -294,6 +296,29 @@ def mim(drawing, x, y, size, top, bottom, plate=(0.3, 0.3, 0.3, 0.3)):
     drawing.box("m3", x - plate[0], y - plate[1], x + size + plate[2], y + size + plate[3], bottom)
     drawing.keepout["via2"].insert(db.Box(nm(x - 0.2), nm(y - 0.2), nm(x + size + 0.2), nm(y + size + 0.2)))
     drawing.keepout["via3"].insert(db.Box(nm(x - 0.3), nm(y - 0.3), nm(x + size + 0.3), nm(y + size + 0.3)))
+
+
+def high_po(drawing, x, y, length, nets, width=1.41):
+    """A straight res_high_po along x, its poly's lower left corner at (x, y); nets name the metal 1
+    on the left and right heads."""
+    right, top = x + length + 2 * HEAD, y + width
+    drawing.box("poly", x, y, right, top)
+    drawing.box("polyres", x + HEAD, y, right - HEAD, top)
+    for layer, margin in (("npc", 0.095), ("psdm", 0.11), ("rpm", 0.2)):
+        drawing.box(layer, x - margin, y - margin, right + margin, top + margin)
+
+    # heads: 0.19 x 2.0 slots 0.52 apart, as the kit's own cell draws them
+    slots = int((width - 0.35) / 0.71 + 1e-9) + 1
+    first = y + width / 2 - (slots - 1) * 0.71 / 2
+    for outer, inner, net in ((x, x + HEAD, nets[0]), (right, right - HEAD, nets[1])):
+        inward = 1 if inner > outer else -1
+        for k in range(slots):
+            centre = first + k * 0.71
+            drawing.box("licon", outer + 0.08 * inward, centre - 0.095, inner, centre + 0.095)
+        drawing.box("li", outer, y, inner + 0.08 * inward, top)
+        head = (outer + 0.03 * inward, y + 0.05, inner + 0.055 * inward, top - 0.05)
+        cut_array(drawing, "mcon", (min(head[0], head[2]), head[1], max(head[0], head[2]), head[3]), CONTACT, 0.19, (0.065, 0.03))
+        drawing.box("m1", *head, net)
 
 
 # ---------------------------------------------------------------------------
@@ -475,11 +500,17 @@ def build(drawing):
     mim(drawing, 9.7, c1 - 5, 5, "ctopp", "cbotp")
     c2 = c1 - 7 - 0.3 - 1.2 - 0.3
     mim(drawing, -20.7, c2 - 7, 7, "gaten", "vdd")
-    mim(drawing, -11.9, c2 - 11, 11, "outn", "vss", plate=(0.3, 0.9, 0.3, 0.3))
-    mim(drawing, 0.9, c2 - 11, 11, "outp", "vss", plate=(0.3, 0.9, 0.3, 0.3))
+    mim(drawing, -11.9, c2 - 11, 11, "outn", "leadn")
+    mim(drawing, 0.9, c2 - 11, 11, "outp", "leadp")
     mim(drawing, 13.7, c2 - 7, 7, "gatep", "vdd")
     drawing.box("m4", -7.9, c1 - 7, 7.9, c1, "cmfb")
-    rungs.append(c2 - 11 - 0.9 - 0.6 - TAP)
+
+    # lead resistors under the gate caps, 0.5 um from the ring
+    lead_y = c2 - 10.3
+    lead_x = 20.03
+    high_po(drawing, -lead_x, lead_y, 4, ("vss", "leadn"))
+    high_po(drawing, lead_x - 4 - 2 * HEAD, lead_y, 4, ("leadp", "vss"))
+    rungs.append(c2 - 11 - 0.3 - 0.6 - TAP)
     ladder(drawing, "p", -21, 21, rungs, "vss")
 
     # =======================================================================
@@ -598,9 +629,16 @@ def build(drawing):
     for sign in (-1, 1):
         pad(drawing, "vdd", 20.765 * sign, bottom_rung + TAP / 2)
         trunk(drawing, "vdd", 20.765 * sign, bottom_rung + TAP / 2, c2 - 4)
-        drawing.box("m2", -6.6 if sign < 0 else 6.2, c2 - 11.85, -6.2 if sign < 0 else 6.6, c2 - 11.4, "vss")
-        drawing.box("m2", -6.6 if sign < 0 else 6.2, rungs[-1], -6.2 if sign < 0 else 6.6, c2 - 11.4, "vss")
     bus(drawing, "vdd", (well[1] + well[3]) / 2, -20.965, well[0] + TAP)
+
+    # lead resistors: vss heads onto the ring, lead heads up into the plates
+    for sign, lead in ((-1, "leadn"), (1, "leadp")):
+        low, high = lead_y + 0.05, lead_y + 1.41 - 0.05
+        drawing.box("m1", 20.6 * sign, low, (lead_x - 0.1) * sign, high, "vss")
+        head = lead_x - HEAD - 4 + 0.055
+        drawing.box("m2", head * sign, low, 12.35 * sign, high, lead)
+        drawing.box("m3", head * sign, low, 12.2 * sign, high, lead)
+
     drawing.label("m1", "vdd", 0, top_rung + TAP / 2)
     drawing.label("m1", "vss", 0, rungs[-1] + TAP / 2)
     return islands
