@@ -17,13 +17,18 @@ all: views
 # Generated views
 # ---------------------------------------------------------------------------
 
-views: build/sequencer/sequencer.sp build/layout/main_ota.gds
+views: build/sequencer/sequencer.sp build/layout/main_ota.gds build/extracted/main_ota_merged.spice
 
 build/sequencer/sequencer.sp: rtl/sequencer.sv scripts/sequencer_netlist.py
 	$(PYTHON) scripts/sequencer_netlist.py --source $< --out $@
 
 build/layout/main_ota.gds: layout/main_ota.py
 	$(PYTHON_EXE) layout/main_ota.py --out $@
+
+# the drawn core extracted by Magic, each multi-finger device merged back
+build/extracted/main_ota_merged.spice: build/layout/main_ota.gds circuits/main_ota.sp scripts/merge_fingers.py
+	$(SIGNOFF) extract signoff/main_ota.toml main_ota
+	$(PYTHON) scripts/merge_fingers.py build/extracted/main_ota.spice --out $@
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -32,7 +37,7 @@ build/layout/main_ota.gds: layout/main_ota.py
 test: views pytest signoff
 
 pytest:
-	$(PYTHON) -m pytest -q measure sweeps
+	$(PYTHON) -m pytest -q measure sweeps scripts
 
 signoff: views
 	@echo "== open items (signoff/pending)"; cat signoff/pending
