@@ -34,6 +34,20 @@ the main OTA draws back the charge that the assisting capacitor has
 delivered once the output passes its final value. p2a was cut to about
 1.7 ns at tt, and the integrator bench measures the share in the circuit.
 
+1.3 Follower gain error against the assist
+------------------------------------------
+
+The first followers copied each integrator output through native devices
+almost open loop, with a gain error of -10 % at tt and -13 % at ss_cold.
+The output plate of the assisting capacitor was then held about 0.1 y away
+from the output, and in band that error charge is as large as the net
+charge of a cycle. Integrator 2 received only 17 to 46 % of its charge from
+the assist, and at ss_cold the filter settled slightly better with the
+assist disconnected. The follower was rebuilt as a class-AB OTA in unity
+feedback (note 5.7). Schematic runs of the integrator bench with the new
+follower gave shares of 82 to 110 % and settle_p2 of 0.073 % at ss_cold,
+and the distortion bench -75.9 dBc at ss_cold against -59.6 dBc before.
+
 2. Switches and clocks
 ======================
 
@@ -53,6 +67,26 @@ delay cells hold many parallel fingers, and a transient of the generator
 alone cost about 25 s of CPU per simulated microsecond. It was rewritten in
 plain static CMOS, one device per position, with long-channel inverter pairs
 as delays.
+
+2.3 Power-down leakage of the clock generator
+---------------------------------------------
+
+A breakdown of the power-down current by block at ff_hot (make powerdown)
+found 17.2 uA in the clock generator with static inputs. Every gate whose
+output sits low leaked through its 0.15 um PMOS, about 185 nA per um at ff
+and 125 C against 1.25 nA per um at 0.18 um. All static-gate PMOS are now
+0.18 um long and 1.4 times wider, and the delay stages and complement
+pre-drivers were retuned so that every gap, lead and width stays within
+0.06 ns of its former value at the three corners. The clock generator now
+draws 0.27 uA in power-down.
+
+2.4 Switch resistance at ss, 125 C and 1.62 V
+---------------------------------------------
+
+The crossing runs read 605 ohm for the switch at ss, 125 C and 1.62 V,
+where the native device loses drive with temperature. Its width went from
+6 to 7 um, which gives 528 ohm there, and row tgate_ron_hot keeps the case
+at 125 C on every corner.
 
 3. Sequencer
 ============
@@ -159,6 +193,38 @@ follower, so its loop crossed at 400 to 550 MHz with 54 to 56 deg (stability
 bench, all three corners). Each output now carries 0.25 pF of MIM, and the
 stability bench reads 62.5 deg or more.
 
+4.7 Common-mode injection read as differential margin
+-----------------------------------------------------
+
+With the extracted core the stability bench read 13 deg for the main loop
+at tt. It ran the differential and common-mode injections in one AC run,
+which is exact only for a perfectly symmetric OTA, and the extracted core
+is not. Each injection now has its own AC run, and the bench reads 61 deg
+on the same netlist.
+
+4.8 Margin lost to the extracted folding nodes
+----------------------------------------------
+
+The extraction adds about 45 fF to each folding node, most of it coupling
+from the contact straps inside the device arrays, and with the rebuilt
+followers, whose input capacitance is half the old one, main OTA 1 in p1pc
+read 59.6 deg at ff_hot. A larger compensation capacitor bought 1 deg for
+each 0.05 pF and took GBW into the heavy p1 load below 80 MHz at ff_hot.
+A res_high_po of 1.2 kohm in series with each 0.25 pF compensation
+capacitor places a zero near 0.5 GHz, which raised the margin to 65.6 deg
+at ff_hot on the extracted core and left GBW unchanged.
+
+4.9 Run time of the per-finger extraction
+-----------------------------------------
+
+Magic extracts each finger as its own transistor, 145 against 52 in the
+schematic, and a whole-circuit step at tt took 610 s of analysis time
+against 460 s with the schematic core. The fingers of each device are now
+merged back into one multi-finger instance after extraction
+(scripts/merge_fingers.py), which keeps every parasitic capacitor and took
+474 s. signoff's pex check holds the merged netlist against the schematic
+and Magic's capacitance.
+
 5. Followers
 ============
 
@@ -218,6 +284,34 @@ Scratch loop-gain runs that changed the load with alterparam in a loop read
 73 deg at 6 pF; one instance per load gave 42 deg. The bench keeps one
 instance per load, and the compensation has zero resistors.
 
+5.7 Follower rebuilt as a class-AB OTA
+--------------------------------------
+
+The follower is now a native-NMOS pair folded into LVT PMOS cascodes with a
+unity NMOS mirror, driving a class-AB output stage with Monticelli
+control and Miller compensation. The native pair keeps its tail 0.41 V
+above vss at the 0.56 V end of the range at ss_cold, and both native drains
+sit at the same voltage, so their DIBL gives no offset. Three failures were
+met on the way. A PMOS mirror load was pushed towards triode at ff_hot,
+where the LVT output PMOS needs only about 0.18 V of gate-source voltage,
+and gave 3.6 to 9 mV of offset, so the pair was folded into cascodes. A
+1:2 mirror turned the change of tail current over the input range into
+0.26 % of gain error and 1.6 mV of offset at tt, so the mirror is unity
+with separate current sources. The LVT class-AB device leaked 0.25 uA at
+ff_hot in power-down, so it is 1 um long and pbias is clamped. The follower
+bench reads a gain error of 0.05 % at tt and 0.42 % at ff_hot.
+
+5.8 Power-down current of the first followers
+---------------------------------------------
+
+The power-down breakdown at ff_hot found 26.5 uA in each first follower:
+the 50/0.35 LVT output PMOS leaked with its gate at vdd, and the sense
+devices, parked at vss with their sources on the output, pulled the output
+to 0.32 V and drew current from vcm through the switches. The rebuilt
+follower has a standard-threshold supply switch above its output PMOS and
+holds its output at its input, and the wake-up bench read 17.6 uA for the
+whole macro at ff_hot against 124 uA.
+
 6. Bias
 =======
 
@@ -271,3 +365,49 @@ times slower. Its long phases let one output of the first integrator drift
 now reads each copy against its own static values, and each copy has its
 own vcm and input resistors with the macro's decoupling, because through
 shared nodes one copy's p2a disturbed the other's p1 sampling by 0.3 %.
+
+7.4 Gain read through the bench ADC's switch
+--------------------------------------------
+
+The whole-circuit measurements read the bench ADC's held value, which
+carries the charge that the ADC's own switch injects when it opens, about
+0.7 % of the output. They now read the macro's output over the 1 ns that
+ends 1 ns before clk falls, while the ADC's switch is still closed. A single
+point is not used because ngspice's trapezoidal steps leave an alternation
+of about 20 uV from one point to the next, which moved HD3 at tt between
+-72 and -93 dBc as the point moved. The step bench at tt read 12.029 dB and
+1.0000 MHz this way against 12.076 dB and 1.0002 MHz from the ADC.
+
+7.5 Clock period assumed
+------------------------
+
+The step and tone measurements assumed a 20 MHz clock, so at 10 and 5 MHz
+they still printed a cutoff near 1 MHz. The period now comes from the
+recorded clock, and a measurement that finds fewer than nine edges or a
+period more than 1 % off the median fails.
+
+7.6 Faster integration tried and dropped
+----------------------------------------
+
+To bring the whole-circuit runs back under the CI budget, the step bench
+at tt was run with a 2 ns maximum step, with trtol=14 and with gear
+integration. The maximum step changed nothing, because the clock edges
+set the step, and gear ran more than twice as long. trtol=14 cut the
+analysis time by 38 % but moved the gain by 0.08 dB and the cutoff by
+0.5 %, so the default is kept.
+
+8. Layout
+=========
+
+8.1 Drawing faults of the main OTA core
+---------------------------------------
+
+The first drafts of layout/main_ota.py failed on the following, each
+fixed in the script. Local interconnect did not cover every mcon, because
+mcon and licon pitches differ (ct.4). Dummy gate pads stood 0.12 um from
+their tied strips on metal 1. The script's own check, which refuses to
+write a GDS when two nets touch, caught gate stubs drawn across diffusion,
+an output route on metal 3 over the vss bottom plates, and a switch well
+that overlapped a vss ring. Via arrays at L-shaped crossings came too
+close, and a crossing with no room still received a cut. LVS found opens
+where straps stopped short of the guard-ring taps.
