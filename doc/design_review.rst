@@ -8,7 +8,8 @@ Dalquad design review table
 
 The plan was reviewed before design work by reviewers who had no part in it
 (findings R1 to R13), and a second reading of the plan and the
-specification gave three more cases (S1 to S3). The table below gives each
+specification gave three more cases (S1 to S3). The first whole circuit was
+then reviewed in the same way (findings V1 to V7). The table below gives each
 failing case, its severity, the fix taken and the test or run that covers
 it. A run named here is a bench of signoff/dalquad.toml; its figures are in
 the datasheet.
@@ -96,9 +97,10 @@ the datasheet.
      - The follower's input range and the main pair's tail are short at
        ss_cold.
      - serious
-     - Follower with native input-copy devices; main pair 80/0.5 LVT.
-     - aux_ota bench (track_error_mv over vcm +-0.25 V); main_ota bench
-       (main_ota_tail)
+     - Follower with a native input pair, folded into PMOS cascodes; main
+       pair 80/0.5 LVT.
+     - aux_ota bench (aux_gain_error and aux_offset over vcm +-0.25 V);
+       main_ota bench (main_ota_tail)
    * - R11
      - The wake-up bench had no defined settled value.
      - serious
@@ -138,3 +140,59 @@ the datasheet.
      - The ports table requires pd high until vdd is in range; the flops
        are reset by pd.
      - sequencer_ramp bench (ramp with pd held, then the wake-up count)
+   * - V1
+     - The first followers copied the output with -10 to -13 % gain error,
+       so the assisting capacitor stored an error charge as large as the
+       net charge, integrator 2 got 17 to 46 % of its charge from the
+       assist, and at ss_cold the filter settled better with the assist
+       disconnected.
+     - serious
+     - Follower rebuilt as a class-AB OTA in unity feedback (native
+       folded-cascode input, Monticelli output), gain error <= 1 % and
+       offset <= 3 mV over vcm +-0.25 V.
+     - aux_ota bench (aux_gain_error, aux_offset); integrator bench
+       (assist_share at every corner); make assist-off (ss_cold, recorded
+       in the datasheet)
+   * - V2
+     - HD3 at ss_cold was -59.6 dBc against -60 dBc.
+     - serious
+     - V1; with the rebuilt follower no block needed a further change.
+     - distortion bench at every corner (hd3)
+   * - V3
+     - Whole-circuit runs cost twice the planned CPU time, CI took 30.6
+       minutes, and a loaded machine timed out a distortion run.
+     - serious
+     - Each long bench states its own time limit with its reason; the
+       extracted core is simulated with its fingers merged, which brought
+       its cost from 33 % to 3 % over the schematic core.
+     - run times of the sign-off run in the datasheet; CI wall time
+   * - V4
+     - The precharge figure was judged against the follower's own final
+       value, which hid its gain error.
+     - minor
+     - The follower step bench judges the precharge against the follower's
+       input.
+     - aux_ota_step bench (precharge)
+   * - V5
+     - The gain was read after the bench ADC's switch had added its own
+       charge, about 0.7 % of the output.
+     - minor
+     - The measurements read the macro's output over the nanosecond before
+       the ADC's switch opens.
+     - step bench; measure/tests/test_filter.py (a record whose ADC
+       columns carry 0.7 % more gain)
+   * - V6
+     - The step measurement assumed a 20 MHz clock.
+     - minor
+     - The period comes from the recorded clock.
+     - measure/tests/test_filter.py (synthetic records at 10 and 5 MHz)
+   * - V7
+     - Power-down current was 124 uA at ff_hot against the 2 uA stretch
+       row, of unknown cause.
+     - minor
+     - A breakdown by block (make powerdown) found 26.5 uA in each first
+       follower and 17.2 uA of 0.15 um PMOS leakage in the clock
+       generator. The rebuilt follower has a supply switch, and the clock
+       generator's PMOS are 0.18 um long.
+     - wakeup bench (powerdown stretch row at ff_hot); make powerdown,
+       recorded in the datasheet
