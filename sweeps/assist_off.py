@@ -41,7 +41,7 @@ def table(benches, corner, logs):
         "Assist disconnected\n===================",
         f"The benches {', '.join(benches)} were run with `signoff sim {CONFIG} --corner {corner} --samples 0` on the "
         "project and on a copy patched by sweeps/assist_off.patch, whose assisting capacitors are never connected "
-        "to the integrator outputs. Both are schematic.",
+        "to the integrator outputs. Both run with the main OTA core extracted (capacitance only, fingers merged) and every other block on its schematic.",
         "Figures\n-------",
         "The figures that each bench printed are listed below.",
         rst_table(["Figure", *labels], lines),
