@@ -27,7 +27,7 @@ build/layout/main_ota.gds: layout/main_ota.py
 
 # the drawn core extracted by Magic, each multi-finger device merged back
 build/extracted/main_ota_merged.spice: build/layout/main_ota.gds circuits/main_ota.sp scripts/merge_fingers.py
-	$(SIGNOFF) extract signoff/main_ota.toml main_ota
+	$(SIGNOFF) extract signoff/main_ota.toml main_ota -D core_netlist=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/main_ota.spice --out $@
 
 # ---------------------------------------------------------------------------
