@@ -72,19 +72,20 @@ ASSIST_COPY      := build/sweeps/assist_off/project
 POWERDOWN_CORNER ?= ff_hot
 
 # every bench named at the crossings that sweeps/crossings.toml adds
-crossings:
+crossings: views
 	$(PYTHON) sweeps/crossings.py --jobs $(SWEEP_JOBS) $(CROSSING_BENCHES)
 
 # the same benches on a copy whose assisting capacitors are disconnected
-assist-off:
+assist-off: views
 	rm -rf $(ASSIST_COPY)
 	mkdir -p $(ASSIST_COPY)
 	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(ASSIST_COPY)
 	patch -d $(ASSIST_COPY) -p1 --quiet < sweeps/assist_off.patch
+	$(MAKE) -C $(ASSIST_COPY) views
 	$(PYTHON) sweeps/assist_off.py --copy $(ASSIST_COPY) --corner $(ASSIST_CORNER) --jobs $(SWEEP_JOBS) $(ASSIST_BENCHES)
 
 # supply current of each block in power-down, clock running
-powerdown:
+powerdown: views
 	$(PYTHON) sweeps/powerdown.py
 	$(SIGNOFF) sim sweeps/powerdown.toml powerdown --corner $(POWERDOWN_CORNER) --samples 0 -j 1 \
 	    --out build/sweeps/powerdown/run | tee build/sweeps/powerdown.log

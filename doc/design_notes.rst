@@ -48,6 +48,24 @@ feedback (note 5.7). Schematic runs of the integrator bench with the new
 follower gave shares of 82 to 110 % and settle_p2 of 0.073 % at ss_cold,
 and the distortion bench -75.9 dBc at ss_cold against -59.6 dBc before.
 
+1.4 Sampling in p1 at ss_cold
+----------------------------
+
+The integrator bench reads settle_p1 of 0.156 % at ss_cold against the
+project's 0.1 % (0.049 % at tt, 0.018 % at ff_hot; schematic runs of the
+integrator bench with the rebuilt follower). CQ samples the second
+integrator's output after the second follower pair has delivered the C2
+part of Ca2, and within p1pc the follower has not yet precharged CQ, C1 and
+the ADC, so main OTA 2 starts p1m with a kick of about 30 mV. Seven
+recorded variants of the follower were run on the integrator bench at
+ss_cold: twice the output current, a wider output stage, zero resistors
+of 30 and 20 um, twice the tail with narrow natives, and 5 um natives gave
+0.156 to 0.167 %; a native booster coupled onto the output PMOS gate gave
+0.073 % at ss_cold but 0.177 % at tt and 0.160 % at ff_hot. None was kept
+and the row stays open with 0.156 %. Ideal followers in place of the first
+ones (measurement only, before the rebuild) gave 0.065 %, so the
+follower's slew in p1pc is taken as the limit here (note 5.9).
+
 2. Switches and clocks
 ======================
 
@@ -225,6 +243,40 @@ merged back into one multi-finger instance after extraction
 474 s. signoff's pex check holds the merged netlist against the schematic
 and Magic's capacitance.
 
+4.10 Settling with the drawn core
+---------------------------------
+
+With the main OTA core extracted, the integrator bench (signoff sim,
+one run a corner) read settle_p2 of 0.132, 0.220 and 0.122 % and
+settle_p1 of 0.320, 0.240 and 0.237 % at tt, ss_cold and ff_hot, against
+0.106 and 0.122 % at ss_cold with the same core on its schematic (the
+schematic's figures before the lead resistors and the removal of the
+estimated parasitic capacitors were 0.073 and 0.156 %). A least-squares
+fit with a constant term, run on the recorded waveforms outside the
+measurement, splits the figures:
+
+- integrator 2 holds a constant 50 to 65 uV on its summing node between
+  the end of p2 and the end of the next p1, present before the output
+  moves; the project's fit has no constant term and reads it as 0.10 to
+  0.22 % of settling, against 0.01 to 0.11 % with one;
+- the plates that sample each output in p1 differ from it by an offset
+  of 35 to 110 uV (the constant of the fit), so the first cycles after the reset release, whose outputs
+  are 30 to 70 mV, read 0.1 to 0.3 %, while the fitted gain error is
+  0.01 to 0.04 %;
+- integrator 1 reads 0.09 to 0.13 %, the same at 45 and 55 % duty and with
+  the assisting capacitors disconnected (make assist-off), so it follows
+  the output level rather than the length of the transfer.
+
+The extracted core is not symmetric: p1 couples 0.21 fF to outp and
+0.01 fF to outn, p2 0.10 and 0.00 fF, and inp has 3.57 fF to vss against
+2.30 fF for inn; which of these makes the constant terms is not traced.
+Three variants of the extracted core were run on the integrator bench at
+tt: twice the booster current read 0.117 %, booster inputs four times as
+wide 0.110 %, and a tenth of the lead resistance 0.117 % (against
+0.132 %), with settle_p1 of 0.259, 0.220 and 0.290 %. None was kept, and
+both rows stay open with the figures of the sign-off run; the measurement
+keeps its fit without a constant term.
+
 5. Followers
 ============
 
@@ -311,6 +363,30 @@ to 0.32 V and drew current from vcm through the switches. The rebuilt
 follower has a standard-threshold supply switch above its output PMOS and
 holds its output at its input, and the wake-up bench read 17.6 uA for the
 whole macro at ff_hot against 124 uA.
+
+5.9 Precharge within p1pc
+-------------------------
+
+The follower step bench reads a precharge of 67.9 % at tt and 54.8 % at
+ff_hot against the project's 80 % (89.9 % at ss_cold), judged against the
+value that the load must reach. The output slews: the class-AB stage is
+driven through its two gate nodes by the folded cascode's 6 to 10 uA, and
+the Miller capacitors hold those nodes back. Scratch runs of the follower
+step and follower benches at tt and ff_hot, one variant each:
+
+- a larger tail (12 and 17 um natives): 70.4 and 57.9 %;
+- smaller or single Miller capacitors and other zero resistors: 67 to 69 %
+  at tt, 54 to 56 % at ff_hot;
+- compensation at the cascode nodes: 66.7 to 74.3 % at tt;
+- an ideal current of up to 40 uA into both gate nodes while the output
+  lags its input by more than 30 mV (measurement only): 99.7 % at tt and
+  84.5 % at ff_hot, which is the reach of a slew booster here;
+- transistor boosters driven from the input and the sensed output through
+  coupling capacitors: at best 88.0 % at tt and 69.4 % at ff_hot, with the
+  gain error up to 0.79 % and the offset to 2.4 mV.
+
+None meets the row at ff_hot without the booster's ideal current, and the
+row stays open with the present follower's figures.
 
 6. Bias
 =======
