@@ -51,7 +51,7 @@ and the distortion bench -75.9 dBc at ss_cold against -59.6 dBc before.
 1.4 Sampling in p1 at ss_cold
 ----------------------------
 
-The integrator bench reads settle_p1 of 0.156 % at ss_cold against the
+The integrator bench read settle_p1 of 0.156 % at ss_cold against the
 project's 0.1 % (0.049 % at tt, 0.018 % at ff_hot; schematic runs of the
 integrator bench with the rebuilt follower). CQ samples the second
 integrator's output after the second follower pair has delivered the C2
@@ -61,10 +61,9 @@ recorded variants of the follower were run on the integrator bench at
 ss_cold: twice the output current, a wider output stage, zero resistors
 of 30 and 20 um, twice the tail with narrow natives, and 5 um natives gave
 0.156 to 0.167 %; a native booster coupled onto the output PMOS gate gave
-0.073 % at ss_cold but 0.177 % at tt and 0.160 % at ff_hot. None was kept
-and the row stays open with 0.156 %. Ideal followers in place of the first
-ones (measurement only, before the rebuild) gave 0.065 %, so the
-follower's slew in p1pc is taken as the limit here (note 5.9).
+0.073 % at ss_cold but 0.177 % at tt and 0.160 % at ff_hot. None was kept. With
+the drawn core and its inputs balanced (note 8.2) the row reads 0.082 %
+at ss_cold, 0.088 % at tt and 0.047 % at ff_hot.
 
 2. Switches and clocks
 ======================
@@ -242,40 +241,6 @@ merged back into one multi-finger instance after extraction
 (scripts/merge_fingers.py), which keeps every parasitic capacitor and took
 474 s. signoff's pex check holds the merged netlist against the schematic
 and Magic's capacitance.
-
-4.10 Settling with the drawn core
----------------------------------
-
-With the main OTA core extracted, the integrator bench (signoff sim,
-one run a corner) read settle_p2 of 0.132, 0.220 and 0.122 % and
-settle_p1 of 0.320, 0.240 and 0.237 % at tt, ss_cold and ff_hot, against
-0.106 and 0.122 % at ss_cold with the same core on its schematic (the
-schematic's figures before the lead resistors and the removal of the
-estimated parasitic capacitors were 0.073 and 0.156 %). A least-squares
-fit with a constant term, run on the recorded waveforms outside the
-measurement, splits the figures:
-
-- integrator 2 holds a constant 50 to 65 uV on its summing node between
-  the end of p2 and the end of the next p1, present before the output
-  moves; the project's fit has no constant term and reads it as 0.10 to
-  0.22 % of settling, against 0.01 to 0.11 % with one;
-- the plates that sample each output in p1 differ from it by an offset
-  of 35 to 110 uV (the constant of the fit), so the first cycles after the reset release, whose outputs
-  are 30 to 70 mV, read 0.1 to 0.3 %, while the fitted gain error is
-  0.01 to 0.04 %;
-- integrator 1 reads 0.09 to 0.13 %, the same at 45 and 55 % duty and with
-  the assisting capacitors disconnected (make assist-off), so it follows
-  the output level rather than the length of the transfer.
-
-The extracted core is not symmetric: p1 couples 0.21 fF to outp and
-0.01 fF to outn, p2 0.10 and 0.00 fF, and inp has 3.57 fF to vss against
-2.30 fF for inn; which of these makes the constant terms is not traced.
-Three variants of the extracted core were run on the integrator bench at
-tt: twice the booster current read 0.117 %, booster inputs four times as
-wide 0.110 %, and a tenth of the lead resistance 0.117 % (against
-0.132 %), with settle_p1 of 0.259, 0.220 and 0.290 %. None was kept, and
-both rows stay open with the figures of the sign-off run; the measurement
-keeps its fit without a constant term.
 
 5. Followers
 ============
@@ -487,3 +452,31 @@ an output route on metal 3 over the vss bottom plates, and a switch well
 that overlapped a vss ring. Via arrays at L-shaped crossings came too
 close, and a crossing with no room still received a cut. LVS found opens
 where straps stopped short of the guard-ring taps.
+
+8.2 Pedestal from unequal input capacitance
+-------------------------------------------
+
+With the main OTA core first extracted, the integrator bench (signoff
+sim, one run a corner) read settle_p2 of 0.132, 0.220 and 0.122 % and
+settle_p1 of 0.320, 0.240 and 0.237 % at tt, ss_cold and ff_hot, against
+0.024 and 0.039 % at tt with the same core on its schematic. A fit with a
+constant term, run on the recorded waveforms outside the measurement,
+found a constant 50 to 65 uV on the second summing node each cycle and 35
+to 110 uV between each output and the plate that samples it in p1; the
+first cycles after the release, with outputs of 30 to 70 mV, made most of
+the p1 figure. Three variants of the extracted core at tt (twice the
+booster current, booster inputs four times as wide, a tenth of the lead
+resistance) read 0.117, 0.110 and 0.117 % for settle_p2. Scratch runs on
+edited copies of the extracted netlist then located the cause: with every
+parasitic capacitor of the core made equal between its two halves the
+figures were 0.023 and 0.079 %; with only those of inp and inn made equal,
+0.021 and 0.087 %; with those of the clocks, the CMFB capacitors, the
+boosters or the outputs made equal, no better than 0.089 %. inp had 12.6 fF
+of wiring capacitance against 10.5 fF for inn: its gate strap runs 0.4 um
+under the guard-ring rung and under the folding-node buses, while inn's
+strap lies in open field. The common-mode charge that the switches put on
+the summing nodes therefore left a differential residue each cycle. inn's
+strap now has a metal-1 apron under a vss plate of metal 2 over a tap
+strip, which brings the two inputs to 12.76 and 12.79 fF; the integrator
+bench then read settle_p2 of 0.021, 0.0997 and 0.027 % and settle_p1 of
+0.088, 0.082 and 0.047 %.
