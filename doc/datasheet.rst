@@ -33,21 +33,21 @@ power-down until the bias has settled.
 
 The macro has the ports below.
 
-=========  =========  ==========================================================
-Port       Direction  Description
-=========  =========  ==========================================================
-vdd, vss   supply     1.62 to 1.98 V
-inp, inn   input      shunt voltage, common mode 0.6 to 1.1 V, up to 200 mVppd
-                      differential in band
-outp, outn output     filtered output, common mode vcm, 800 mVppd differential
-                      full scale; valid at the end of each high clock phase,
-                      floating while the clock is low
-vcm        input      common-mode reference, vdd/2
-clk        input      20 MHz clock, duty 45 to 55 %
-pd         input      power-down, active high, asynchronous; must be high
-                      while vdd rises
-ready      output     high when the integrators are released
-=========  =========  ==========================================================
+==========  =========  ==========================================================
+Port        Direction  Description
+==========  =========  ==========================================================
+vdd, vss    supply     1.62 to 1.98 V
+inp, inn    input      shunt voltage, common mode 0.6 to 1.1 V, up to 200 mVppd
+                       differential in band
+outp, outn  output     filtered output, common mode vcm, 800 mVppd differential
+                       full scale; valid at the end of each high clock phase,
+                       floating while the clock is low
+vcm         input      common-mode reference, vdd/2
+clk         input      20 MHz clock, duty 45 to 55 %
+pd          input      power-down, active high, asynchronous; must be high
+                       while vdd rises
+ready       output     high when the integrators are released
+==========  =========  ==========================================================
 
 The sequencer's flops are reset only by pd, so pd must be held high until
 vdd is within its range. With pd low during the supply ramp the sequencer
@@ -84,18 +84,20 @@ at the two integrator outputs.
 ----------------
 
 The phases below were measured by the clock_gen bench at 45 % clock duty
-with estimated switch and wire loads (schematic).
+with estimated switch and wire loads (schematic), in the sign-off run of
+commit d299d3e.
 
-=====================  ======  =======  ======
-Figure                 tt      ss_cold  ff_hot
-=====================  ======  =======  ======
-p1 to p2 gap (ns)      1.18    1.82     0.91
-p2 to p1 gap (ns)      1.26    1.99     0.98
-early phase lead (ns)  0.46    0.66     0.38
-p1pc (ns)              3.45    4.66     3.01
-p1m (ns)               17.7    15.7     18.5
-p2a (ns)               1.63    2.14     1.44
-=====================  ======  =======  ======
+=========================  ======  =======  ======
+Figure                     tt      ss_cold  ff_hot
+=========================  ======  =======  ======
+p1 to p2 gap (ns)          1.19    1.83     0.90
+p2 to p1 gap (ns)          1.29    1.98     0.97
+p1e falls before p1 (ns)   0.49    0.67     0.40
+p2e falls before p2 (ns)   0.38    0.55     0.31
+p1pc (ns)                  3.42    4.65     2.99
+p1m (ns)                   17.7    15.7     18.5
+p2a (ns)                   1.61    2.12     1.44
+=========================  ======  =======  ======
 
 3.3 Power-down and wake-up
 --------------------------
@@ -108,8 +110,14 @@ releases the integrators and raises ready 2 cycles after that (1.0 us).
 4. Characteristics
 ==================
 
-Worst value of each row at each corner, from the schematic, in the
-sign-off run of commit f0dc9d5 on 2026-12-23, ``.ci/run`` on a clean clone.
+Worst value of each row at each corner in the sign-off run of commit
+d299d3e on 2026-12-24 (``.ci/run`` on a clean clone, SIGNOFF OPEN; table
+written by scripts/results_table.py from that run's values.csv). Every
+bench that holds the main OTA simulates its drawn core as Magic extracted
+it (capacitance only, fingers merged); the bias, switches, followers, clock
+generator and sequencer are on their schematics. The follower precharge is
+the one row of the macro not met; the model's, the sequencer bench's and the
+flow's rows have no bench yet. Both are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -124,9 +132,9 @@ sign-off run of commit f0dc9d5 on 2026-12-23, ``.ci/run`` on a clean clone.
    * - Passband gain, untrimmed
      - >= 11.7 and <= 12.3
      - dB
-     - 12.08
-     - 12.07
-     - 12.17
+     - 12.03
+     - 12.04
+     - 12.01
      -  
    * - Passband gain under mismatch, untrimmed
      - >= 11.7 and <= 12.3
@@ -134,41 +142,41 @@ sign-off run of commit f0dc9d5 on 2026-12-23, ``.ci/run`` on a clean clone.
      -  
      -  
      -  
-     - 12.07 to 12.08
+     - 12.02 to 12.03
    * - Cutoff frequency (-3 dB), OTA core extracted
      - >= 0.97 and <= 1.03
      - MHz
-     - 1
-     - 0.9982
-     - 0.9953
+     - 0.9974
+     - 0.9989
+     - 0.9996
      -  
    * - HD3, fs/64 tone at 800 mVppd output
      - <= -60
      - dBc
-     - -85.84
-     - -59.55
-     - -78.6
+     - -73.69
+     - -74.16
+     - -77.89
      -  
    * - Input-referred noise to 10 MHz, estimate from .noise
      - <= 200
      - uVrms
-     - 118.5
-     - 114.3
-     - 126.1
+     - 123.6
+     - 120.8
+     - 129
      -  
    * - Active power
      - <= 4
      - mW
-     - 2.303
+     - 2.492
      -  
      -  
      -  
    * - Output error 3 us after power-down release
      - <= 1
      - %
-     - 0.003333
-     - 0.003183
-     - 0.01218
+     - 0.006918
+     - 0.005595
+     - 0.006223
      -  
    * - Model cutoff against transistors
      - <= 2
@@ -180,44 +188,44 @@ sign-off run of commit f0dc9d5 on 2026-12-23, ``.ci/run`` on a clean clone.
    * - Rejection of a 4.06 MHz tone against the passband, typical
      - >= 20
      - dB
-     - 23.32
+     - 23.39
      -  
      -  
      -  
    * - Rejection of a 4.06 MHz tone against the passband
      - >= 20
      - dB
-     - 23.32
-     - 23.41
-     - 23.33
+     - 23.39
+     - 23.37
+     - 23.34
      -  
    * - Main OTA loop phase margin, worst phase network
      - >= 60
      - deg
-     - 63.5
-     - 63.51
-     - 62.49
+     - 67.7
+     - 67.82
+     - 65.63
      -  
    * - Main OTA common-mode loop phase margin, worst phase network
      - >= 45
      - deg
-     - 88.5
-     - 93.74
-     - 85.53
+     - 92.44
+     - 92.88
+     - 91.91
      -  
    * - Auxiliary follower phase margin, worst load
      - >= 45
      - deg
-     - 52.22
-     - 54.98
-     - 70.82
+     - 63.78
+     - 64.4
+     - 66.37
      -  
    * - Bias start-up to 1% of final current
      - <= 700
      - ns
-     - 340.1
-     - 437.1
-     - 293.2
+     - 239.1
+     - 331.9
+     - 203.2
      -  
    * - Sequencer self-checking bench failures
      - <= 0
@@ -266,14 +274,21 @@ sign-off run of commit f0dc9d5 on 2026-12-23, ``.ci/run`` on a clean clone.
      - uA
      -  
      -  
-     - 124.1
+     - 0.6886
      -  
    * - Switch on-resistance over vcm +-0.25 V and the input range
      - <= 600
      - ohm
-     - 382.3
-     - 389
-     - 377.5
+     - 334.1
+     - 337.6
+     - 335.1
+     -  
+   * - Switch on-resistance at 125 C over vcm +-0.25 V and the input range
+     - <= 600
+     - ohm
+     - 425.9
+     - 527.8
+     - 335.1
      -  
    * - Clock ungated after pd falls, supply ramped with pd held
      - >= 17.5 and <= 18.5
@@ -299,16 +314,16 @@ sign-off run of commit f0dc9d5 on 2026-12-23, ``.ci/run`` on a clean clone.
    * - Frozen networks: operating point against a transient from it
      - <= 10
      - mV
-     - 9.3e-05
-     - 0.000574
+     - 9.6e-05
+     - 0.000583
      - 4.4e-05
      -  
    * - Noise networks: operating point against a transient from it
      - <= 10
      - mV
-     - 0.000867
-     - 0.004339
      - 0
+     - 0.004359
+     - 0.000321
      -  
    * - Main OTA input pair tail voltage
      - >= 0.15
@@ -320,9 +335,9 @@ sign-off run of commit f0dc9d5 on 2026-12-23, ``.ci/run`` on a clean clone.
    * - Main OTA GBW into its heaviest p1 load
      - >= 80
      - MHz
-     - 98.58
-     - 109.8
-     - 84.22
+     - 97.1
+     - 108.6
+     - 82.79
      -  
    * - Main OTA DC gain at the ends of the output swing
      - >= 50
@@ -331,73 +346,409 @@ sign-off run of commit f0dc9d5 on 2026-12-23, ``.ci/run`` on a clean clone.
      - 73.36
      - 76.27
      -  
+   * - Follower gain error over vcm +-0.25 V
+     - <= 1
+     - %
+     - 0.04676
+     - 0.02827
+     - 0.4195
+     -  
+   * - Follower offset at vcm
+     - <= 3
+     - mV
+     - 0.4979
+     - 1.142
+     - 0.132
+     -  
    * - Follower precharge of its p1 load within p1pc
      - >= 80
      - %
-     - 92.22
-     - 81.82
-     - 78.93
+     - 68.72
+     - 90.78
+     - 56.2
      -  
    * - Share of each integrator's net charge delivered in p2a
      - >= 50
      - %
-     - 46.09
-     - 35.64
-     - 16.56
+     - 91.33
+     - 107
+     - 84.51
      -  
    * - Sampled value against its settled value in p1, 45 % and 55 % duty
      - <= 0.1
      - %
-     - 0.03754
-     - 0.1874
-     - 0.0264
+     - 0.08833
+     - 0.08198
+     - 0.04677
      -  
    * - Charge transfer against its settled value in p2, 45 % and 55 % duty
      - <= 0.1
      - %
-     - 0.01725
-     - 0.1279
-     - 0.00845
+     - 0.02139
+     - 0.0997
+     - 0.02724
      -  
    * - p1m after the precharge at 45 % clock duty
      - >= 13
      - ns
-     - 17.69
-     - 15.71
-     - 18.46
+     - 17.73
+     - 15.68
+     - 18.45
      -  
    * - Non-overlap from p1 to p2
      - >= 0.5
      - ns
-     - 1.18
-     - 1.817
-     - 0.9119
+     - 1.186
+     - 1.826
+     - 0.8978
      -  
    * - Non-overlap from p2 to p1
      - >= 0.5
      - ns
-     - 1.265
-     - 1.989
-     - 0.9841
+     - 1.288
+     - 1.979
+     - 0.9736
      -
 
 .. figure:: plots/step_tt.png
 
-   Held output of the step bench at tt (same run).
+   Output of the step bench at tt, sampled before the ADC's switch opens
+   (same run; scripts/plots.py).
 
 .. figure:: plots/response_tt.png
 
-   Response from the step at tt (same run).
+   Response from the step at tt against the ideal ratios (same run).
 
 .. figure:: plots/wakeup_tt.png
 
    Output after power-down release at tt (same run).
 
-5. Verification
+5. Main OTA core layout
+=======================
+
+.. figure:: plots/main_ota_layout.png
+   :width: 40%
+
+   The main OTA core with its CMFB, drawn by layout/main_ota.py and
+   rendered from the built GDS by scripts/render_layout.py
+   (``make layout-plot``).
+
+The core measures 42.40 x 108.09 um (4583 um2, the area figure of the
+sign-off run). From the top: the PMOS folding sources, interdigitated as
+ABBA units between dummies, with the PMOS cascodes, bias replicas and
+booster loads in an n-well ring; then the NMOS rows inside a vss ring: the
+input pair as one row of 16 fingers in ABBA units with a dummy at each end,
+flanked by the boosters and bias mirrors; the tail; the NMOS cascodes; the
+CMFB-controlled sinks, interdigitated like the sources; the CMFB switches
+with their PMOS in a well of their own; and the MIM capacitors: the CMFB
+pairs and the compensation capacitors mirrored about the centre line (one
+plate a side, not split into common-centroid units, an open item), the
+booster gate capacitors, and the lead resistors under them. Every port is
+labelled on metal in the top cell, and so are cmref and cmfb, which benches
+probe.
+
+inn's gate strap has a metal-1 apron under a vss plate of metal 2 over a
+tap strip, so that both inputs carry the same wiring capacitance (12.76 and
+12.79 fF in Magic's extraction). Without it inp carried 2.1 fF more, and
+the integrators kept a constant differential residue each cycle (design
+notes, Pedestal from unequal input capacitance).
+
+signoff/main_ota.toml judges the core: zero errors in the kit's KLayout
+deck and in Magic's rules, an LVS match against circuits/main_ota.sp, the
+pex check of the merged extraction against the schematic and Magic's
+capacitance, the main_ota bench on the extracted netlist at its corners,
+and the planted layout fault (a replica sink drawn with its gate on cmfb),
+which LVS must catch.
+
+6. Power-down current
+=====================
+
+Current of each block with pd high and the bench clock running, at
+ff_hot, from ``make powerdown`` (sweeps/powerdown.py, which gives every
+block its own supply sense source; run of commit 217d012 on 2026-12-24,
+main OTA core extracted, every other block on its schematic). Currents are
+averages from 0.5 to 1.5 us, in uA, positive into a block from vdd and out
+of it into vss. The whole macro with the bench ADC's switches draws
+0.685 uA, within the 2 uA stretch row; the sequencer's and the clock
+generator's leakage make 0.52 uA of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - vdd (uA)
+     - vss (uA)
+   * - bias
+     - 0.0008249
+     - 0.0005442
+   * - sequencer
+     - 0.2516
+     - 0.2515
+   * - clock generator
+     - 0.2675
+     - 0.2674
+   * - filter wiring
+     - 0
+     - -6.665e-05
+   * - integrator 1 wiring
+     - 0
+     - -1.491e-06
+   * - main OTA 1
+     - 0.01026
+     - 0.01138
+   * - follower 1p
+     - 0.03644
+     - 0.0375
+   * - follower 1n
+     - 0.03644
+     - 0.0375
+   * - integrator 1 capacitors
+     -  
+     - -4.556e-07
+   * - integrator 1 switches
+     - 0.000145
+     - 0.0006665
+   * - integrator 2 wiring
+     - 0
+     - -1.222e-06
+   * - main OTA 2
+     - 0.01026
+     - 0.01138
+   * - follower 2p
+     - 0.03644
+     - 0.0375
+   * - follower 2n
+     - 0.03644
+     - 0.0375
+   * - integrator 2 capacitors
+     -  
+     - -5.118e-07
+   * - integrator 2 switches
+     - 0.000145
+     - 0.0006665
+   * - filter capacitors
+     -  
+     - -2.306e-06
+   * - filter switches
+     - 0.001012
+     - 0.00382
+   * - vcm decoupling
+     -  
+     - -7.37e-06
+   * - bench ADC switches
+     - -0.002512
+     -  
+   * - whole macro and ADC switches (vsupply)
+     - 0.685
+     -  
+   * - vdd not assigned to a block
+     - 1.392e-17
+     -  
+   * - vcm source
+     - 0.01098
+     -  
+
+7. Crossings
+============
+
+``make crossings`` (sweeps/crossings.py with sweeps/crossings.toml) runs
+each block's shortest bench and the whole-circuit step bench at ss, 125 C,
+1.62 V (ss_hot_1v62), ff, 125 C, 1.62 V (ff_hot_1v62), ss, -40 C, 1.62 V
+with low resistors and capacitors (ss_cold_low_rc), and ff, 125 C, 1.98 V
+with high ones (ff_hot_high_rc), by ``signoff sim`` with no mismatch. The
+table is the one that the run of commit 217d012 on 2026-12-24 wrote (main
+OTA core extracted, every other block on its schematic): each cell holds
+the worst figure of the row at that crossing and its verdict. The misses
+are listed in signoff/pending and are not mended yet: the main OTA's GBW
+falls 0.8 % short at 125 C and 1.62 V on its bench, which feeds it an ideal
+10 uA; the follower's precharge misses as it does at tt and ff_hot; and the
+integrators' settling rows miss at three crossings each, with errors that
+grow with the output level at 125 C and 1.62 V, and that shrink with a
+longer phase at ff_hot with high passives. Gain and cutoff are met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - ss_hot_1v62
+     - ff_hot_1v62
+     - ss_cold_low_rc
+     - ff_hot_high_rc
+   * - gain
+     - >= 11.7 and <= 12.3
+     - dB
+     - 12.02 met
+     - 12.02 met
+     - 12.02 met
+     - 12.02 met
+   * - cutoff
+     - >= 0.97 and <= 1.03
+     - MHz
+     - 0.9972 met
+     - 0.9985 met
+     - 0.9966 met
+     - 0.9991 met
+   * - startup
+     - <= 700
+     - ns
+     - 240.9 met
+     - 242.4 met
+     - 242.9 met
+     - 295.8 met
+   * - tgate_ron
+     - <= 600
+     - ohm
+     - 527.8 met
+     - 426.1 met
+     - 337.6 met
+     - 335.1 met
+   * - tgate_ron_hot
+     - <= 600
+     - ohm
+     - 527.8 met
+     - 426.1 met
+     - 527.8 met
+     - 335.1 met
+   * - main_ota_tail
+     - >= 0.15
+     - V
+     - 0.236 met
+     - 0.2809 met
+     - 0.1644 met
+     - 0.4382 met
+   * - main_ota_gbw
+     - >= 80
+     - MHz
+     - 79.34 missed
+     - 79.3 missed
+     - 111.6 met
+     - 80.37 met
+   * - main_ota_gain
+     - >= 50
+     - dB
+     - 65.99 met
+     - 66.11 met
+     - 73.36 met
+     - 76.27 met
+   * - aux_gain_error
+     - <= 1
+     - %
+     - 0.06658 met
+     - 0.4856 met
+     - 0.02827 met
+     - 0.4195 met
+   * - aux_offset
+     - <= 3
+     - mV
+     - 0.2081 met
+     - 1.67 met
+     - 1.142 met
+     - 0.132 met
+   * - precharge
+     - >= 80
+     - %
+     - 61 missed
+     - 64.36 missed
+     - 90.69 met
+     - 55.26 missed
+   * - assist_share
+     - >= 50
+     - %
+     - 97.08 met
+     - 91.99 met
+     - 67.61 met
+     - 95.33 met
+   * - settling_p1
+     - <= 0.1
+     - %
+     - 0.1095 missed
+     - 0.1785 missed
+     - 0.01367 met
+     - 0.2312 missed
+   * - settling_p2
+     - <= 0.1
+     - %
+     - 0.12 missed
+     - 0.1594 missed
+     - 0.1357 missed
+     - 0.03606 met
+   * - clock_p1m
+     - >= 13
+     - ns
+     - 15.4 met
+     - 16.92 met
+     - 15.68 met
+     - 18.45 met
+   * - clock_gap
+     - >= 0.5
+     - ns
+     - 1.609 met
+     - 1.225 met
+     - 1.826 met
+     - 0.8978 met
+   * - clock_gap_back
+     - >= 0.5
+     - ns
+     - 1.734 met
+     - 1.323 met
+     - 1.979 met
+     - 0.9736 met
+
+8. Assist disconnected
+======================
+
+``make assist-off`` runs the integrator and distortion benches at ss_cold
+on the project and on a copy patched by sweeps/assist_off.patch, whose
+assisting capacitors are never connected to the integrator outputs (run of
+commit 217d012 on 2026-12-24, main OTA core extracted). With the assist
+off the shares fall to about 1 %, settle_p2 reads 0.0951 % against
+0.0997 % assisted, settle_p1 0.089 % against 0.082 %, and HD3 -74.59
+against -74.16 dBc. At ss_cold, with the present main OTA, the assist gains
+0.007 % of settle_p1 and costs 0.005 % of settle_p2 and 0.4 dB of HD3: it
+does not carry the settling there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - assisted
+     - assist off
+   * - integrator.settle_p2_pct
+     - 0.099702
+     - 0.095134
+   * - integrator.settle_p1_pct
+     - 0.081982
+     - 0.088536
+   * - integrator.static_p2_pct_per_v
+     - 0.21008
+     - 0.21003
+   * - integrator.share_pct
+     - 106.96
+     - 1.1512
+   * - integrator.share1_pct
+     - 110.4
+     - 1.1512
+   * - integrator.share2_pct
+     - 106.96
+     - 1.8772
+   * - distortion.hd3_dbc
+     - -74.155
+     - -74.594
+   * - distortion.hd2_dbc
+     - -103.22
+     - -105.12
+   * - distortion.out_mvppd
+     - 796.41
+     - 796.21
+
+9. Verification
 ===============
 
 Every row is judged by `signoff run signoff/dalquad.toml` at the corners
-below, with 10 fixed-seed mismatch samples of the step bench at tt.
+below, with 10 fixed-seed mismatch samples of the step bench at tt, and the
+drawn core by `signoff run signoff/main_ota.toml` at the same corners.
 
 ==========  =======  ======  ======  =======  ======  =======
 Corner      Process  Supply  Temp    Passive  vcm     vin_cm
@@ -412,21 +763,55 @@ Each bench is a plain ngspice deck in benches/. The whole-circuit benches
 cells at transistor level, drive it through 100 ohm per input and on vcm,
 50 ohm on clk and 1 kohm on pd with 1 ns edges, and load it with the ADC's
 kit-device switch and 2 pF MIM per side, closed while clk is high. Their
-measurements fail unless ready rises once and stays high, and the macro's
-gated clock rises once in every clock cycle after it. The
-noise figure is an estimate from .noise of frozen networks and analytic
-kT/C terms, because ngspice has no periodic noise analysis.
+measurements read the macro's output over the nanosecond before the ADC's
+switch opens, take the clock period from the recorded clock, and fail
+unless ready rises once and stays high and the macro's gated clock rises
+once in every clock cycle after it. The noise figure is an estimate from
+.noise of frozen networks and analytic kT/C terms, because ngspice has no
+periodic noise analysis.
 
 Run time, from the same run (ngspice's analysis time from ``rusage all``,
-one thread a run; scripts/run_times.py): the whole-circuit benches take 77
-to 107 s of CPU per simulated microsecond (step 84 to 107, distortion 90 to
-99, function 77 to 92, wakeup 81 to 88), and the integrator bench 263 to
-308. They take 209 CPU minutes in all. The whole of ``.ci/run`` took 1838 s
-(30.6 minutes) of wall time on the 8-core design machine, just over the
-30-minute aim.
+one thread a run; scripts/run_times.py):
 
-6. Open items
-=============
+=============  ============  ==============  =================  ========
+Bench          Run           Simulated (us)  Analysis CPU (s)   s per us
+=============  ============  ==============  =================  ========
+step           ff_hot        4.7             444                94
+step           ss_cold       4.7             470                100
+step           tt            4.7             440                94
+step           tt_sample_1   4.7             450                96
+step           tt_sample_10  4.7             414                88
+step           tt_sample_2   4.7             446                95
+step           tt_sample_3   4.7             439                93
+step           tt_sample_4   4.7             402                85
+step           tt_sample_5   4.7             452                96
+step           tt_sample_6   4.7             452                96
+step           tt_sample_7   4.7             471                100
+step           tt_sample_8   4.7             407                87
+step           tt_sample_9   4.7             412                88
+distortion     ff_hot        9.5             903                95
+distortion     ss_cold       9.5             992                104
+distortion     tt            9.5             935                98
+function       ff_hot        5.4             451                84
+function       ss_cold       5.4             515                95
+function       tt            5.4             509                94
+wakeup         ff_hot        6.5             581                89
+wakeup         ss_cold       6.5             650                100
+wakeup         tt            6.5             672                103
+integrator     ff_hot        1.15            351                305
+integrator     ss_cold       1.15            382                332
+integrator     tt            1.15            364                316
+=============  ============  ==============  =================  ========
 
-Rows not met and parts not built are listed, with their figures, in
-signoff/pending, which CI prints.
+The whole-circuit benches took 84 to 104 s of CPU per simulated
+microsecond with the extracted core, the integrator bench 305 to 332, and
+217 CPU minutes in all. The whole of ``.ci/run`` took 1955 s (32.6 minutes)
+of wall time on the 8-core design machine, over the 30-minute aim; the
+planted faults, the main OTA's own sign-off and the measurement tests are
+inside that time.
+
+10. Open items
+==============
+
+Rows not met, parts not built and the misses of the sweeps outside CI are
+listed, with their figures, in signoff/pending, which CI prints.

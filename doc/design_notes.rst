@@ -49,7 +49,7 @@ follower gave shares of 82 to 110 % and settle_p2 of 0.073 % at ss_cold,
 and the distortion bench -75.9 dBc at ss_cold against -59.6 dBc before.
 
 1.4 Sampling in p1 at ss_cold
-----------------------------
+-----------------------------
 
 The integrator bench read settle_p1 of 0.156 % at ss_cold against the
 project's 0.1 % (0.049 % at tt, 0.018 % at ff_hot; schematic runs of the
@@ -332,17 +332,19 @@ whole macro at ff_hot against 124 uA.
 5.9 Precharge within p1pc
 -------------------------
 
-The follower step bench reads a precharge of 67.9 % at tt and 54.8 % at
-ff_hot against the project's 80 % (89.9 % at ss_cold), judged against the
-value that the load must reach. The output slews: the class-AB stage is
-driven through its two gate nodes by the folded cascode's 6 to 10 uA, and
-the Miller capacitors hold those nodes back. Scratch runs of the follower
+The follower step bench reads a precharge of 68.7 % at tt and 56.2 % at
+ff_hot against the project's 80 % (90.8 % at ss_cold; sign-off run of
+commit d299d3e), judged against the value that the load must reach.
+The output slews: the class-AB stage is driven through its two gate nodes
+by the folded cascode's 6 to 10 uA, and the Miller capacitors hold those
+nodes back. Scratch runs of the follower
 step and follower benches at tt and ff_hot, one variant each:
 
-- a larger tail (12 and 17 um natives): 70.4 and 57.9 %;
+- a larger tail (12 and 17 um natives): 70.4 % at tt, 57.4 and 57.9 % at
+  ff_hot;
 - smaller or single Miller capacitors and other zero resistors: 67 to 69 %
-  at tt, 54 to 56 % at ff_hot;
-- compensation at the cascode nodes: 66.7 to 74.3 % at tt;
+  at tt, 54 to 58 % at ff_hot;
+- compensation at the cascode nodes: 56.5 to 74.3 % at tt;
 - an ideal current of up to 40 uA into both gate nodes while the output
   lags its input by more than 30 mV (measurement only): 99.7 % at tt and
   84.5 % at ff_hot, which is the reach of a slew booster here;

@@ -40,8 +40,9 @@ the datasheet.
      - Each assisting capacitor is split in the ratio of its integrator's
        branches (40 + 10 and 28 + 26 units), each part sampling the opposite
        signal of its branch.
-     - integrator bench (share of each integrator); step bench. The run
-       with the assist off is not yet made.
+     - integrator bench (share of each integrator); step bench; make
+       assist-off at ss_cold, recorded in the datasheet (with the drawn
+       core the assist moves no settling figure at ss_cold)
    * - R3
      - The main OTA's p1 load was in no budget; weak followers leave 3 to
        5 % on C2 at ss_cold.
@@ -61,8 +62,10 @@ the datasheet.
      - Headroom is tightest hot with low resistors, not only at ss_cold.
      - serious
      - Wide-swing cascode bias from replicas that track the overdrive.
-     - main_ota bench at ff_hot and at ff, 125 C, 1.62 V (a0_swing_db);
-       the crossings of the other blocks are listed as open
+     - main_ota bench at ff_hot (main_ota_gain); make crossings, which
+       runs every block bench and the step bench at ss and ff, 125 C,
+       1.62 V and at the passive corners, recorded in the datasheet with
+       its misses listed in signoff/pending
    * - R6
      - Flops on the free-running clock take about 2 uA in power-down at
        ff_hot.

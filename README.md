@@ -21,52 +21,63 @@ over -40 to 125 C.
 
 ## 1. Results
 
-The table below holds the figures of the sign-off run at the typical corner
-(sign-off run of commit f0dc9d5 on 2026-12-23, `.ci/run` on a clean clone). Every figure comes from the schematic: no block is drawn or
-extracted yet.
+The table below holds the worst figure of each row at each corner from the
+sign-off run of commit d299d3e on 2026-12-24 (`.ci/run` on a clean clone,
+SIGNOFF OPEN). The main OTA core is drawn (layout/main_ota.py), and every
+bench that holds it, its own main_ota bench included, simulates its Magic
+extraction (capacitance only, fingers merged). The other blocks (bias,
+switches, followers, clock generator, and the sequencer as kit cells) are on
+their schematics. In the same run signoff/main_ota.toml passed DRC, LVS,
+pex and its row, loop_margin (SIGNOFF PASS). The only row of the macro that misses is the follower
+precharge; the rows of the model, the sequencer's benches and its flow are
+not built yet (signoff/pending).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | mismatch |
 |---|---|---|---|---|---|---|
-| Passband gain, untrimmed | >= 11.7 and <= 12.3 | dB | 12.08 | 12.07 | 12.17 |  |
-| Passband gain under mismatch, untrimmed | >= 11.7 and <= 12.3 | dB |  |  |  | 12.07 to 12.08 |
-| Cutoff frequency (-3 dB), OTA core extracted | >= 0.97 and <= 1.03 | MHz | 1 | 0.9982 | 0.9953 |  |
-| HD3, fs/64 tone at 800 mVppd output | <= -60 | dBc | -85.84 | -59.55 | -78.6 |  |
-| Input-referred noise to 10 MHz, estimate from .noise | <= 200 | uVrms | 118.5 | 114.3 | 126.1 |  |
-| Active power | <= 4 | mW | 2.303 |  |  |  |
-| Output error 3 us after power-down release | <= 1 | % | 0.003333 | 0.003183 | 0.01218 |  |
+| Passband gain, untrimmed | >= 11.7 and <= 12.3 | dB | 12.03 | 12.04 | 12.01 |  |
+| Passband gain under mismatch, untrimmed | >= 11.7 and <= 12.3 | dB |  |  |  | 12.02 to 12.03 |
+| Cutoff frequency (-3 dB), OTA core extracted | >= 0.97 and <= 1.03 | MHz | 0.9974 | 0.9989 | 0.9996 |  |
+| HD3, fs/64 tone at 800 mVppd output | <= -60 | dBc | -73.69 | -74.16 | -77.89 |  |
+| Input-referred noise to 10 MHz, estimate from .noise | <= 200 | uVrms | 123.6 | 120.8 | 129 |  |
+| Active power | <= 4 | mW | 2.492 |  |  |  |
+| Output error 3 us after power-down release | <= 1 | % | 0.006918 | 0.005595 | 0.006223 |  |
 | Model cutoff against transistors | <= 2 | % |  |  |  |  |
-| Rejection of a 4.06 MHz tone against the passband, typical | >= 20 | dB | 23.32 |  |  |  |
-| Rejection of a 4.06 MHz tone against the passband | >= 20 | dB | 23.32 | 23.41 | 23.33 |  |
-| Main OTA loop phase margin, worst phase network | >= 60 | deg | 63.5 | 63.51 | 62.49 |  |
-| Main OTA common-mode loop phase margin, worst phase network | >= 45 | deg | 88.5 | 93.74 | 85.53 |  |
-| Auxiliary follower phase margin, worst load | >= 45 | deg | 52.22 | 54.98 | 70.82 |  |
-| Bias start-up to 1% of final current | <= 700 | ns | 340.1 | 437.1 | 293.2 |  |
+| Rejection of a 4.06 MHz tone against the passband, typical | >= 20 | dB | 23.39 |  |  |  |
+| Rejection of a 4.06 MHz tone against the passband | >= 20 | dB | 23.39 | 23.37 | 23.34 |  |
+| Main OTA loop phase margin, worst phase network | >= 60 | deg | 67.7 | 67.82 | 65.63 |  |
+| Main OTA common-mode loop phase margin, worst phase network | >= 45 | deg | 92.44 | 92.88 | 91.91 |  |
+| Auxiliary follower phase margin, worst load | >= 45 | deg | 63.78 | 64.4 | 66.37 |  |
+| Bias start-up to 1% of final current | <= 700 | ns | 239.1 | 331.9 | 203.2 |  |
 | Sequencer self-checking bench failures | <= 0 |  |  |  |  |  |
 | Sequencer outputs unknown after reset | <= 0 |  |  |  |  |  |
 | Sequencer setup slack, worst of slow and fast | >= 0 | ns |  |  |  |  |
 | Sequencer hold slack, worst of slow and fast | >= 0 | ns |  |  |  |  |
 | Sequencer routing violations | <= 0 |  |  |  |  |  |
 | Two-tone IM3 at the band edge, model | <= -66 (stretch) | dBc |  |  |  |  |
-| Power-down current, bench clock running | <= 2 (stretch) | uA |  |  | 124.1 |  |
-| Switch on-resistance over vcm +-0.25 V and the input range | <= 600 | ohm | 382.3 | 389 | 377.5 |  |
+| Power-down current, bench clock running | <= 2 (stretch) | uA |  |  | 0.6886 |  |
+| Switch on-resistance over vcm +-0.25 V and the input range | <= 600 | ohm | 334.1 | 337.6 | 335.1 |  |
+| Switch on-resistance at 125 C over vcm +-0.25 V and the input range | <= 600 | ohm | 425.9 | 527.8 | 335.1 |  |
 | Clock ungated after pd falls, supply ramped with pd held | >= 17.5 and <= 18.5 | cycles | 18.03 | 18.04 | 18.02 |  |
 | Integrators released after pd falls, supply ramped with pd held | >= 19.5 and <= 20.5 | cycles | 20.02 | 20.03 | 20.02 |  |
 | ready held low through the supply ramp | <= 0.2 | V | 0.08086 | 0.1058 | 0.05258 |  |
-| Frozen networks: operating point against a transient from it | <= 10 | mV | 9.3e-05 | 0.000574 | 4.4e-05 |  |
-| Noise networks: operating point against a transient from it | <= 10 | mV | 0.000867 | 0.004339 | 0 |  |
+| Frozen networks: operating point against a transient from it | <= 10 | mV | 9.6e-05 | 0.000583 | 4.4e-05 |  |
+| Noise networks: operating point against a transient from it | <= 10 | mV | 0 | 0.004359 | 0.000321 |  |
 | Main OTA input pair tail voltage | >= 0.15 | V | 0.2961 | 0.1644 | 0.4382 |  |
-| Main OTA GBW into its heaviest p1 load | >= 80 | MHz | 98.58 | 109.8 | 84.22 |  |
+| Main OTA GBW into its heaviest p1 load | >= 80 | MHz | 97.1 | 108.6 | 82.79 |  |
 | Main OTA DC gain at the ends of the output swing | >= 50 | dB | 77.6 | 73.36 | 76.27 |  |
-| Follower precharge of its p1 load within p1pc | >= 80 | % | 92.22 | 81.82 | 78.93 |  |
-| Share of each integrator's net charge delivered in p2a | >= 50 | % | 46.09 | 35.64 | 16.56 |  |
-| Sampled value against its settled value in p1, 45 % and 55 % duty | <= 0.1 | % | 0.03754 | 0.1874 | 0.0264 |  |
-| Charge transfer against its settled value in p2, 45 % and 55 % duty | <= 0.1 | % | 0.01725 | 0.1279 | 0.00845 |  |
-| p1m after the precharge at 45 % clock duty | >= 13 | ns | 17.69 | 15.71 | 18.46 |  |
-| Non-overlap from p1 to p2 | >= 0.5 | ns | 1.18 | 1.817 | 0.9119 |  |
-| Non-overlap from p2 to p1 | >= 0.5 | ns | 1.265 | 1.989 | 0.9841 |  |
+| Follower gain error over vcm +-0.25 V | <= 1 | % | 0.04676 | 0.02827 | 0.4195 |  |
+| Follower offset at vcm | <= 3 | mV | 0.4979 | 1.142 | 0.132 |  |
+| Follower precharge of its p1 load within p1pc | >= 80 | % | 68.72 | 90.78 | 56.2 |  |
+| Share of each integrator's net charge delivered in p2a | >= 50 | % | 91.33 | 107 | 84.51 |  |
+| Sampled value against its settled value in p1, 45 % and 55 % duty | <= 0.1 | % | 0.08833 | 0.08198 | 0.04677 |  |
+| Charge transfer against its settled value in p2, 45 % and 55 % duty | <= 0.1 | % | 0.02139 | 0.0997 | 0.02724 |  |
+| p1m after the precharge at 45 % clock duty | >= 13 | ns | 17.73 | 15.68 | 18.45 |  |
+| Non-overlap from p1 to p2 | >= 0.5 | ns | 1.186 | 1.826 | 0.8978 |  |
+| Non-overlap from p2 to p1 | >= 0.5 | ns | 1.288 | 1.979 | 0.9736 |  |
 
-Figures at every corner, and the rows still open, are in doc/datasheet.rst
-and signoff/pending.
+Figures at every corner, the crossings, the power-down breakdown and the
+assist-off comparison are in doc/datasheet.rst; the rows still open are in
+signoff/pending.
 
 ## 2. Sign-off
 
@@ -88,8 +99,26 @@ configuration in signoff/ (this is what CI runs, through .ci/run):
 
     make test
 
-The tools come with the design machine: ngspice, Yosys, the sky130A PDK
-under PDK_ROOT, and signoff. .ci/run installs the Python packages of
+The generated views are the sequencer's netlist, the main OTA core's GDS
+(drawn by layout/main_ota.py with KLayout's Python module) and its
+extraction (Magic's, through `signoff extract`, with each multi-finger
+device merged back by scripts/merge_fingers.py). None of them is committed.
+
+Sweeps that run outside CI, each writing a table into build/sweeps/ that the
+datasheet records:
+
+    make crossings     every block bench and the step bench at the crossings of supply, temperature and passives
+    make assist-off    integrator and distortion benches at ss_cold with and without the assist
+    make powerdown     supply current of each block in power-down at ff_hot
+
+Datasheet pictures, after a sign-off run (plots need matplotlib):
+
+    make plots
+    make layout-plot
+
+The tools come with the design machine: ngspice, Yosys, KLayout with its
+Python module, Magic and netgen (used by signoff), the sky130A PDK under
+PDK_ROOT, and signoff. .ci/run installs the Python packages of
 requirements.txt into build/venv.
 
 ## 4. Layout of the repository
@@ -98,9 +127,11 @@ requirements.txt into build/venv.
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit for each block |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice decks, one for each bench of signoff/dalquad.toml |
+| layout/ | the KLayout script that draws the main OTA core |
+| benches/ | ngspice decks, one for each bench of signoff/dalquad.toml and signoff/main_ota.toml |
 | measure/ | Python measurements read by the benches, with their tests |
-| scripts/ | the capacitor-ratio design, the assist model, the sequencer netlister |
-| signoff/ | the configuration, the locked limits and the pending list |
+| scripts/ | the capacitor-ratio design, the assist model, the sequencer netlister, the finger merger, tables and plots |
+| sweeps/ | the make targets that run outside CI, with their tests |
+| signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review and design notes |
-| tests/ | cases written for the tests |
+| tests/ | cases written for the tests, and the planted faults |
