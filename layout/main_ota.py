@@ -409,7 +409,7 @@ def build(drawing):
     half = span(18, 0.5) / 2
     place("input", "n", -half, na - 10, 10, 0.5, gates, ["tail"] + strips + ["tail"], sides={"inp": "top"}, lvt=True)
     # inp's strap runs 0.4 um under the rung above and meets more wiring than
-    # inn's, 1.7 fF in all. inn's strap gets a metal-1 apron under a vss plate
+    # inn's, 2.1 fF in all. inn's strap gets a metal-1 apron under a vss plate
     # of metal 2, over a tap strip, which brings both inputs within 0.1 fF.
     strap_low = na - 10 - STRAP_GAP - STRAP
     drawing.box("m1", -BALANCE / 2, strap_low - APRON, BALANCE / 2, strap_low + 0.1, "inn")
