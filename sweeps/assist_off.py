@@ -10,7 +10,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from printed import parse, rst_table, simulate, verdict
+from printed import VIEWS, parse, rst_table, simulate, verdict
 
 CONFIG = "signoff/dalquad.toml"
 
@@ -41,7 +41,7 @@ def table(benches, corner, logs):
         "Assist disconnected\n===================",
         f"The benches {', '.join(benches)} were run with `signoff sim {CONFIG} --corner {corner} --samples 0` on the "
         "project and on a copy patched by sweeps/assist_off.patch, whose assisting capacitors are never connected "
-        "to the integrator outputs. Both run with the main OTA core extracted (capacitance only, fingers merged) and every other block on its schematic.",
+        f"to the integrator outputs. Both run {VIEWS}.",
         "Figures\n-------",
         "The figures that each bench printed are listed below.",
         rst_table(["Figure", *labels], lines),

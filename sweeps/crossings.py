@@ -13,7 +13,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from printed import parse, rst_table, simulate, verdict
+from printed import VIEWS, parse, rst_table, simulate, verdict
 
 
 def own_corners(config):
@@ -99,7 +99,7 @@ def table(config, out, benches, corners):
     return "\n\n".join([
         "Crossings\n=========",
         f"Benches run with `signoff sim {config} BENCH --corner NAME --samples 0` at {corner_text}, "
-        f"with the main OTA core extracted (capacitance only, fingers merged) and every other block on its schematic. Each cell holds the worst figure of the row and its verdict at that corner. "
+        f"{VIEWS}. Each cell holds the worst figure of the row and its verdict at that corner. "
         f"The logs of every run are in {out}.",
         "Rows\n----",
         "Each row of the benches that were run is judged at each crossing as follows.",

@@ -13,7 +13,7 @@ import re
 import sys
 from pathlib import Path
 
-from printed import rst_table
+from printed import VIEWS, rst_table
 
 # top levels copied with split supplies, each after the ones that it instantiates
 SPLIT = ("integrator", "biquad", "dalquad")
@@ -129,7 +129,7 @@ def table(log, corner):
     lines.append(["vcm source", f"{float(values['vcm_source_ua']):.4g}", ""])
     return "\n\n".join([
         "Power-down current\n==================",
-        f"The macro is held in power-down with the bench clock running, at {corner}, with the main OTA core extracted (capacitance only, fingers merged) and every other block on its schematic. Each block "
+        f"The macro is held in power-down with the bench clock running, at {corner}, {VIEWS}. Each block "
         "takes vdd and vss through a sense source of its own, and each current is its average from 0.5 to 1.5 us, "
         "in uA, positive into the block from vdd and out of it into vss.",
         rst_table(["Block", "vdd (uA)", "vss (uA)"], lines),

@@ -8,6 +8,8 @@ import subprocess
 SUMMARY = re.compile(r"^(\w+) (\S+(?: \S+=\S+)*): (.*)$")
 ROW = re.compile(r"^row (\w+), ([\w ]+?): (.*)$")
 FIGURE = re.compile(r"(\w+)=(\S+?)(?:,|$)")
+# the views that signoff/dalquad.toml simulates, for the tables' text
+VIEWS = "with the main OTA core extracted (capacitance only, fingers merged) and every other block on its schematic"
 
 
 def simulate(command, log, cwd=None):
