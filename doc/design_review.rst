@@ -41,8 +41,8 @@ the datasheet.
        branches (40 + 10 and 28 + 26 units), each part sampling the opposite
        signal of its branch.
      - integrator bench (share of each integrator); step bench; make
-       assist-off at ss_cold, recorded in the datasheet (with the drawn
-       core the assist moves no settling figure at ss_cold)
+       assist-off at ss_cold, recorded in the datasheet (there the assist
+       gains 0.007 % of settle_p1 and costs 0.005 % of settle_p2)
    * - R3
      - The main OTA's p1 load was in no budget; weak followers leave 3 to
        5 % on C2 at ss_cold.
