@@ -9,7 +9,7 @@ SIGNOFF    ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views test pytest signoff typical plots layout-plot crossings assist-off powerdown clean
+.PHONY: all views test pytest signoff typical plots sweep-plots layout-plot crossings assist-off powerdown hd3-amplitude clean
 
 all: views
 
@@ -52,9 +52,15 @@ typical: views
 
 # datasheet plots and tables from the last sign-off run (needs matplotlib)
 plots:
-	$(PYTHON) -m scripts.plots build/signoff/dalquad/spec --out doc/plots
+	$(PYTHON) -m scripts.plots --out doc/plots signoff build/signoff/dalquad/spec
 	$(PYTHON) scripts/results_table.py build/signoff/dalquad/spec/values.csv
 	$(PYTHON) scripts/run_times.py build/signoff/dalquad/spec
+
+# datasheet plots from the sweeps below
+sweep-plots:
+	$(PYTHON) -m scripts.plots --out doc/plots assist \
+	    $(ASSIST_RUNS)/assisted/spec/integrator/$(ASSIST_CORNER) $(ASSIST_RUNS)/assist_off/spec/integrator/$(ASSIST_CORNER)
+	$(PYTHON) -m scripts.plots --out doc/plots hd3 build/sweeps/hd3/spec/distortion
 
 # picture of the drawn OTA core for the datasheet
 layout-plot: build/layout/main_ota.gds
@@ -69,6 +75,8 @@ CROSSING_BENCHES ?= tgate clock_gen main_ota aux_ota aux_ota_step startup integr
 ASSIST_BENCHES   ?= integrator distortion
 ASSIST_CORNER    ?= ss_cold
 ASSIST_COPY      := build/sweeps/assist_off/project
+ASSIST_RUNS      := build/sweeps/assist_off
+HD3_AMPLITUDES   ?= 0.025,0.0375,0.05,0.0625
 POWERDOWN_CORNER ?= ff_hot
 
 # every bench named at the crossings that sweeps/crossings.toml adds
@@ -91,6 +99,13 @@ powerdown: views
 	    --out build/sweeps/powerdown/run | tee build/sweeps/powerdown.log
 	$(PYTHON) sweeps/powerdown.py --corner $(POWERDOWN_CORNER) \
 	    --table build/sweeps/powerdown/run/spec/powerdown/$(POWERDOWN_CORNER)/run.log
+
+# HD3 of the distortion bench at tt against the input amplitude (0.05 V makes 800 mVppd out)
+hd3-amplitude: views
+	mkdir -p build/sweeps
+	$(SIGNOFF) sim signoff/dalquad.toml distortion --corner tt --samples 0 -j $(SWEEP_JOBS) \
+	    --at amplitude=$(HD3_AMPLITUDES) --out build/sweeps/hd3 > build/sweeps/hd3.log; \
+	    status=$$?; cat build/sweeps/hd3.log; exit $$status
 
 clean:
 	rm -rf build

@@ -439,6 +439,13 @@ set the step, and gear ran more than twice as long. trtol=14 cut the
 analysis time by 38 % but moved the gain by 0.08 dB and the cutoff by
 0.5 %, so the default is kept.
 
+ngspice's device bypass (``.option bypass=1``), which skips a device's
+evaluation while its terminal voltages move less than the tolerances, was
+run on the step deck of the sign-off run of commit d299d3e at tt, cut to
+2.2 us. It took 119 s of analysis against 150 s without it, but its
+sampled output differed by up to 1.3 mV on 210 mV (0.6 %) within 0.6 us of
+the release, so bypass stays off.
+
 8. Layout
 =========
 

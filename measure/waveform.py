@@ -88,6 +88,27 @@ def window_mean(time, signal, ends, width):
     return np.array(means)
 
 
+def printed_figures(path, names):
+    """Figures printed once each as 'name = value' in a log."""
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or name not in names:
+            continue
+        if name in found:
+            raise MeasureError(f"{path}: {name} is printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} reads '{value}', not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: {', '.join(missing)} not printed")
+    return found
+
+
 def report(figures):
     """Print figures as signoff reads them, one 'name = value' a line."""
     for name, value in figures.items():

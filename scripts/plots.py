@@ -2,8 +2,9 @@
 # ===========================================================================
 # plots.py    datasheet plots from a sign-off run's waveforms
 # ===========================================================================
-"""Draw the datasheet's step response, frequency response and wake-up from
-the step and wakeup runs at the typical corner of a sign-off run."""
+"""Draw the datasheet's curves: step response, frequency response and wake-up
+from a sign-off run at the typical corner, and the curves of the sweeps that
+run outside CI."""
 
 import argparse
 from pathlib import Path
@@ -16,9 +17,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from measure.filter import clock_period, response, sampled  # noqa: E402
 from measure.tests.synthetic import biquad_samples  # noqa: E402
-from measure.waveform import read  # noqa: E402
+from measure.waveform import MeasureError, crossings, printed_figures, read  # noqa: E402
 
 DESIGN = (20 / 30, 5 / 30, 14 / 30, 13 / 30)
+# the first cycles after release, where the output steps are largest
+ASSIST_WINDOW_S = 150e-9
 
 
 def step_plots(folder, out):
@@ -70,14 +73,66 @@ def wakeup_plot(folder, out):
     figure.savefig(out / "wakeup_tt.png")
 
 
+def assist_plot(assisted, unassisted, out):
+    """Integrator 1's summing node over the first cycles after release, with and without the assist."""
+    names = ["v(reset)", "v(xshort.p2e)", "v(xshort.xfilter.x1p)", "v(xshort.xfilter.x1n)"]
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for folder, label, style in ((assisted, "assisted", "-"), (unassisted, "assist off", "--")):
+        wave = read(folder / "integrator.txt", names)
+        release = crossings(wave["time"], wave["v(reset)"], np.ptp(wave["v(reset)"]) / 2, rising=False)
+        if release.size != 1:
+            raise MeasureError(f"{folder}: reset falls {release.size} times")
+        window = (wave["time"] >= release[0]) & (wave["time"] <= release[0] + ASSIST_WINDOW_S)
+        summing = wave["v(xshort.xfilter.x1p)"] - wave["v(xshort.xfilter.x1n)"]
+        axes.plot((wave["time"][window] - release[0]) * 1e9, summing[window] * 1e3, style, label=label)
+    axes.set_xlabel("time after release (ns)")
+    axes.set_ylabel("summing node 1 (mV differential)")
+    axes.grid(alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(out / "assist_off_ss_cold.png")
+
+
+def hd3_plot(folder, out):
+    """HD3 of the distortion bench against its output amplitude, one run folder per amplitude."""
+    points = []
+    for run in sorted(folder.glob("*_amplitude_*")):
+        figures = printed_figures(run / "post.log", ("hd3_dbc", "out_mvppd"))
+        points.append((figures["out_mvppd"], figures["hd3_dbc"]))
+    if len(points) < 2:
+        raise MeasureError(f"{folder} holds {len(points)} amplitude runs, fewer than two")
+    points.sort()
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot([point[0] for point in points], [point[1] for point in points], "o-", label="transistors, tt")
+    axes.axhline(-60, color="grey", linestyle=":", label="limit at 800 mVppd")
+    axes.set_xlabel("output amplitude (mVppd differential)")
+    axes.set_ylabel("HD3 (dBc)")
+    axes.grid(alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(out / "hd3_amplitude_tt.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("spec", type=Path, help="build/signoff/NAME/spec")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
+    commands = parser.add_subparsers(dest="command", required=True)
+    signed = commands.add_parser("signoff", help="step, response and wake-up from a sign-off run")
+    signed.add_argument("spec", type=Path, help="build/signoff/NAME/spec")
+    assist = commands.add_parser("assist", help="summing node with and without the assist (make assist-off)")
+    assist.add_argument("assisted", type=Path)
+    assist.add_argument("unassisted", type=Path)
+    hd3 = commands.add_parser("hd3", help="HD3 against output amplitude (make hd3-amplitude)")
+    hd3.add_argument("folder", type=Path, help="the distortion bench's run folders")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-    step_plots(args.spec / "step" / "tt", args.out)
-    wakeup_plot(args.spec / "wakeup" / "tt", args.out)
+    if args.command == "signoff":
+        step_plots(args.spec / "step" / "tt", args.out)
+        wakeup_plot(args.spec / "wakeup" / "tt", args.out)
+    elif args.command == "assist":
+        assist_plot(args.assisted, args.unassisted, args.out)
+    else:
+        hd3_plot(args.folder, args.out)
 
 
 if __name__ == "__main__":

@@ -14,6 +14,39 @@ import tomllib
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
+# what each bench simulates
+EXTRACTED = "transistors, OTA core extracted"
+SCHEMATIC = "transistors, schematic"
+SOURCES = {
+    "step":           EXTRACTED,
+    "distortion":     EXTRACTED,
+    "function":       EXTRACTED,
+    "wakeup":         EXTRACTED,
+    "integrator":     EXTRACTED,
+    "stability":      EXTRACTED,
+    "noise":          EXTRACTED,
+    "startup":        EXTRACTED,
+    "main_ota":       EXTRACTED,
+    "main_ota_cmfb":  EXTRACTED,
+    "aux_ota":        SCHEMATIC,
+    "aux_ota_step":   SCHEMATIC,
+    "tgate":          SCHEMATIC,
+    "clock_gen":      SCHEMATIC,
+    "sequencer_ramp": "transistors, kit cells",
+    "model":          "model against transistors",
+    "sequencer":      "logic simulation",
+    "flow":           "routed sequencer",
+}
+
+
+def source(row):
+    bench = row["figure"].split(".")[0]
+    if bench == "model" and row["figure"] != "model.cutoff_error_pct":
+        return "model"
+    if bench not in SOURCES:
+        sys.exit(f"row {row['name']}: no source known for bench {bench}")
+    return SOURCES[bench]
+
 
 def rows_of(config):
     rows, seen = [], set()
@@ -46,7 +79,7 @@ def main():
             key = (record["row"], "mismatch" if "sample" in record["where"] else corner)
             found.setdefault(key, []).append(float(record["value"]))
     rows = rows_of(args.config)
-    columns = ["Row", "Limit", "Unit", *CORNERS, "mismatch"]
+    columns = ["Row", "Limit", "Unit", *CORNERS, "mismatch", "Source"]
     table = []
     for row in rows:
         name = row["name"]
@@ -61,7 +94,7 @@ def main():
                 cells.append(f"{min(values):.4g} to {max(values):.4g}")
             else:
                 cells.append(f"{worst:.4g}")
-        table.append([row.get("about", name), limit_text(row), row.get("unit", ""), *cells])
+        table.append([row.get("about", name), limit_text(row), row.get("unit", ""), *cells, source(row)])
     if args.format == "markdown":
         print("| " + " | ".join(columns) + " |")
         print("|" + "---|" * len(columns))
