@@ -9,7 +9,7 @@ SIGNOFF    ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views test pytest signoff typical plots layout-plot crossings assist-off powerdown clean
+.PHONY: all views test pytest signoff typical plots layout-plot flow crossings assist-off powerdown clean
 
 all: views
 
@@ -37,7 +37,7 @@ build/extracted/main_ota_merged.spice: build/layout/main_ota.gds circuits/main_o
 test: views pytest signoff
 
 pytest:
-	$(PYTHON) -m pytest -q measure sweeps scripts
+	$(PYTHON) -m pytest -q measure sweeps scripts flow
 
 signoff: views
 	@echo "== open items (signoff/pending)"; cat signoff/pending
@@ -59,6 +59,10 @@ plots:
 # picture of the drawn OTA core for the datasheet
 layout-plot: build/layout/main_ota.gds
 	$(KLAYOUT) -zz -r scripts/render_layout.py -rd gds=$< -rd png=doc/plots/main_ota_layout.png
+
+# sequencer through the stock OpenROAD flow: netlist, routed DEF and GDS
+flow:
+	$(PYTHON) flow/sequencer_flow.py --out build/flow
 
 # ---------------------------------------------------------------------------
 # Sweeps outside CI, results in build/sweeps/
