@@ -30,6 +30,8 @@ set_load 0.025 [all_outputs]
 # Ports
 # ---------------------------------------------------------------------------
 
+# gclk is the phase generator's clock, not data, so it has a load and no
+# output delay.
 set outside [at_mean_arrival clk]
 set_output_delay {*}$outside -max 10.0 [get_ports {reset ready}]
 set_output_delay {*}$outside -min  0.0 [get_ports {reset ready}]
