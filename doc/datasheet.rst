@@ -28,7 +28,30 @@ A constant-gm bias feeds every OTA, a clock generator makes the phases, and
 a sequencer gates the clock and holds the integrators in reset after
 power-down until the bias has settled.
 
-2. Ports
+2. Block diagram
+================
+
+The macro contains the blocks below. The filter, the bias and the clock
+generator are transistor circuits, the sequencer is synthesised onto the
+kit's standard cells, and the main OTA core is drawn.
+
+::
+
+             +--------------------------------------------------------------+
+    inp ---->|  Cin, Ca1 --> INTEGRATOR 1 --> C2, Ca2 --> INTEGRATOR 2 --+  |
+    inn ---->|    ^          main OTA 1,                  main OTA 2,    |  |
+             |    |          followers 1                  followers 2    |  |
+             |    |                                       CQ (damping)   |  |
+             |    +------------------ C1 <-------------------------------+  |
+             |                                                           |  |
+             |                                           output switches +--+----> outp, outn
+    clk ---->|  SEQUENCER --> gclk, reset --> CLOCK GENERATOR --> phases    |
+    pd  ---->|     |  (clock gate, count, ready)                            +----> ready
+             |     +--> BIAS (constant gm, start-up) --> OTAs, followers    |
+    vcm ---->|  CMFB, reset level and bottom plates; 3.4 pF decoupling      |
+             +--------------------------------------------------------------+
+
+3. Ports
 ========
 
 The macro has the ports below.
@@ -53,10 +76,10 @@ The sequencer's flops are reset only by pd, so pd must be held high until
 vdd is within its range. With pd low during the supply ramp the sequencer
 may start in any state.
 
-3. Operation
+4. Operation
 ============
 
-3.1 Capacitors
+4.1 Capacitors
 --------------
 
 Every capacitor is an array of one cap_mim_m3_1 unit of 5 x 5 um (53 fF at
@@ -80,7 +103,7 @@ The design loop has k_in = 0.667, k1 = 0.167, k2 = 0.467 and kQ = 0.433,
 a cutoff of 1.0008 MHz, a peaking of 0.0006 dB and equal swing within 6 %
 at the two integrator outputs.
 
-3.2 Clock phases
+4.2 Clock phases
 ----------------
 
 The phases below were measured by the clock_gen bench at 45 % clock duty
@@ -99,15 +122,30 @@ p1m (ns)                   17.7    15.7     18.5
 p2a (ns)                   1.61    2.12     1.44
 =========================  ======  =======  ======
 
-3.3 Power-down and wake-up
+4.3 Power-down and wake-up
 --------------------------
 
 While pd is high the bias is off, the clock is stopped ahead of every flop,
 the integrators are held in reset and ready is low. When pd falls the bias
 starts, the sequencer ungates the clock 18 cycles later (0.9 us) and
 releases the integrators and raises ready 2 cycles after that (1.0 us).
+The table below gives the sequencer's outputs by rising clk edges after pd
+falls. A pd pulse at any time, shorter than a cycle included, resets the
+count, stops gclk and lowers ready at once.
 
-4. Characteristics
+==============  ========  =====  =====
+clk edges       gclk      reset  ready
+==============  ========  =====  =====
+pd high         stopped   high   low
+0 to 17         stopped   high   low
+18 and 19       running   high   low
+20 onwards      running   low    high
+==============  ========  =====  =====
+
+The output is within 1 % of its settled value 3 us after pd falls (wakeup
+row in the characteristics).
+
+5. Characteristics
 ==================
 
 Worst value of each row at each corner in the sign-off run of commit
@@ -423,7 +461,7 @@ flow's rows have no bench yet. Both are listed in signoff/pending.
 
    Output after power-down release at tt (same run).
 
-5. Main OTA core layout
+6. Main OTA core layout
 =======================
 
 .. figure:: plots/main_ota_layout.png
@@ -460,7 +498,7 @@ capacitance, the main_ota bench on the extracted netlist at its corners,
 and the planted layout fault (a replica sink drawn with its gate on cmfb),
 which LVS must catch.
 
-6. Power-down current
+7. Power-down current
 =====================
 
 Current of each block with pd high and the bench clock running, at
@@ -548,7 +586,7 @@ generator's leakage make 0.52 uA of it.
      - 0.01098
      -  
 
-7. Crossings
+8. Crossings
 ============
 
 ``make crossings`` (sweeps/crossings.py with sweeps/crossings.toml) runs
@@ -696,7 +734,7 @@ longer phase at ff_hot with high passives. Gain and cutoff are met at every cros
      - 1.979 met
      - 0.9736 met
 
-8. Assist disconnected
+9. Assist disconnected
 ======================
 
 ``make assist-off`` runs the integrator and distortion benches at ss_cold
@@ -743,8 +781,8 @@ does not carry the settling there.
      - 796.41
      - 796.21
 
-9. Verification
-===============
+10. Verification
+================
 
 Every row is judged by `signoff run signoff/dalquad.toml` at the corners
 below, with 10 fixed-seed mismatch samples of the step bench at tt, and the
@@ -810,7 +848,7 @@ of wall time on the 8-core design machine, over the 30-minute aim; the
 planted faults, the main OTA's own sign-off and the measurement tests are
 inside that time.
 
-10. Open items
+11. Open items
 ==============
 
 Rows not met, parts not built and the misses of the sweeps outside CI are
