@@ -37,7 +37,7 @@ build/extracted/main_ota_merged.spice: build/layout/main_ota.gds circuits/main_o
 test: views pytest signoff
 
 pytest:
-	$(PYTHON) -m pytest -q measure sweeps scripts
+	$(PYTHON) -m pytest -q measure sweeps scripts model
 
 signoff: views
 	@echo "== open items (signoff/pending)"; cat signoff/pending
