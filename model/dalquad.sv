@@ -95,12 +95,12 @@ module dalquad (
     // Integrator
     // -----------------------------------------------------------------------
     // Charge balance on the summing node from the end of p1 to the end of
-    // p2. In p1 only Cint and csum sit on the node; in p2 the branch top
-    // plates join it with the charge that they sampled, and their bottom
-    // plates return to vcm. The OTA holds the node at -ota_input(y).
+    // p2. In p1 only Cint and csum sit on the node. In p2 the branch top
+    // plates join it with the charge that they sampled while their bottom
+    // plates return to vcm, and the OTA holds the node at -ota_input(y):
     //   cint (s - y) + (sum of cb + csum) s = cint (s0 - y0) + csum s0 - sum of cb v
     // The assist moves the output at the start of p2a by charge sharing
-    // between the summing node and the output node, before the OTA acts,
+    // between the summing node and the output node before the OTA acts,
     // and the OTA settles the rest within p2.
     function automatic real integrate(
         input real y0, input real cint,

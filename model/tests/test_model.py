@@ -12,9 +12,10 @@ import pytest
 
 from measure.filter import step_figures
 from measure.tests.synthetic import biquad_samples
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, read
 from model import bench
-from model.figures import error_pct, gbw_hz, im3_dbc, ota_gain, phase_width, released_cutoff, released_step
+from model.figures import (error_pct, gbw_hz, im3_dbc, ota_gain, phase_width, released_cutoff, released_step,
+                           unit_capacitance)
 from model.netlist import capacitors, deck, flatten, value
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -156,6 +157,63 @@ def test_phase_width():
     assert phase_width(wave, "v(p)", 0.0) == pytest.approx(18e-9, abs=0.3e-9)
     with pytest.raises(MeasureError):
         phase_width(wave, "v(p)", 0.9e-6)
+
+
+# ---------------------------------------------------------------------------
+# Main OTA deck on an ideal amplifier
+# ---------------------------------------------------------------------------
+
+IDEAL_HEADER = """* ideal elements in place of the kit
+.param vdd=1.8 vcm=0.9
+.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1
+c0 c0 c1 {2f*w*l}
+.ends
+"""
+
+# 1 mS into 10 Mohm a side (80 dB), with an output conductance that rises as 1 + 0.5 vod^2
+IDEAL_OTA = """* ideal main OTA
+.subckt main_ota inp inn outp outn vcm ibias p1 p1b p2 p2b rst rstb vdd vss
+gdiffp vss outp inp inn 0.5m
+gdiffn outn vss inp inn 0.5m
+bload outp outn i=(v(outp)-v(outn))/20meg*(1+0.5*(v(outp)-v(outn))**2)
+rcmp outp vcm 1t
+rcmn outn vcm 1t
+rcmref cmref vss 1meg
+rcmfb cmfb vss 1g
+rbias ibias vss 1k
+.ends main_ota
+"""
+
+needs_ngspice = pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is not installed")
+
+
+@needs_ngspice
+def test_main_ota_deck_on_an_ideal_amplifier(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(IDEAL_HEADER)
+    (tmp_path / "cells.spice").write_text(IDEAL_OTA)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    bench.spice(tmp_path, "main_ota", bench.HERE / "main_ota.sp")
+    sweep = read(tmp_path / "ota_dc.txt", ["vout", "vin"], scale="v-sweep")
+    a0, cubic = ota_gain(sweep["vout"], sweep["vin"])
+    response = read(tmp_path / "ota_ac.txt", ["gain_db", "unit_f"], scale="frequency")
+    assert a0 == pytest.approx(1e4, rel=1e-3)
+    assert cubic == pytest.approx(0.5, rel=1e-3)
+    # the output carries 3.3 pF and Cint in series with the 0.1 pF summing node
+    load = 3.3e-12 + 1.6e-12 * 0.1e-12 / 1.7e-12
+    assert gbw_hz(response["frequency"], response["gain_db"]) == pytest.approx(1e-3 / (2 * np.pi * load), rel=5e-3)
+    assert unit_capacitance(response["unit_f"]) == pytest.approx(50e-15, rel=1e-6)
+
+
+@needs_ngspice
+def test_failed_deck_fails(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(IDEAL_HEADER)
+    (tmp_path / "cells.spice").write_text(IDEAL_OTA.replace("rcmref cmref vss 1meg\n", ""))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    with pytest.raises(MeasureError):
+        bench.spice(tmp_path, "main_ota", bench.HERE / "main_ota.sp")
+        read(tmp_path / "ota_dc.txt", ["vout", "vin"], scale="v-sweep")
 
 
 # ---------------------------------------------------------------------------
