@@ -144,7 +144,8 @@ def measure():
     p1m = phase_width(wave, "v(xdut.p1m)", release)
     p2 = phase_width(wave, "v(xdut.p2)", release)
 
-    # model on the same step
+    # Model on the same step. It takes no credit for the followers' precharge, so the
+    # main OTA settles each load's whole step within p1m.
     compile_model(folder)
     settings = {
         "cin": units["cin"], "c1": units["c1"], "cint1": units["cint"], "c2": units["c2"],
