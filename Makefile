@@ -53,6 +53,7 @@ typical: views
 # datasheet plots and tables from the last sign-off run (needs matplotlib)
 plots:
 	$(PYTHON) -m scripts.plots --out doc/plots signoff build/signoff/dalquad/spec
+	$(PYTHON) -m scripts.plots --out doc/plots model build/signoff/dalquad/spec/model/tt
 	$(PYTHON) scripts/results_table.py build/signoff/dalquad/spec/values.csv
 	$(PYTHON) scripts/run_times.py build/signoff/dalquad/spec
 

@@ -18,6 +18,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 from measure.filter import clock_period, response, sampled  # noqa: E402
 from measure.tests.synthetic import biquad_samples  # noqa: E402
 from measure.waveform import MeasureError, crossings, printed_figures, read  # noqa: E402
+from model.bench import STEP_SAMPLES  # noqa: E402
+from model.figures import released_step  # noqa: E402
 
 DESIGN = (20 / 30, 5 / 30, 14 / 30, 13 / 30)
 # the first cycles after release, where the output steps are largest
@@ -56,6 +58,35 @@ def step_plots(folder, out):
     axes.legend()
     figure.tight_layout()
     figure.savefig(out / "response_tt.png")
+
+
+def model_response_plot(folder, out):
+    """Response of the transistors and the model from the model bench's released step, against
+    the ideal ratios, with each one's departure from the ideal below."""
+    names = ["v(clk)", "v(outp)", "v(outn)", "v(ready)", "v(xdut.gclk)", "v(inp)", "v(inn)"]
+    frequency = np.linspace(1e3, 10e6, 800)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True,
+                                          gridspec_kw={"height_ratios": [2, 1]})
+    ideal_impulse = np.diff(biquad_samples(np.r_[np.zeros(8), np.ones(400)], *DESIGN)[7:])
+    for record, label, style in (("step.txt", "transistors, tt", "-"), ("model_step.txt", "model, tt", "--")):
+        output, stimulus, after, period = released_step(read(folder / record, names))
+        released = np.flatnonzero(after)
+        impulse = np.diff(output[:released[STEP_SAMPLES - 1] + 1])[released[0] - 1:]
+        gain = 20 * np.log10(np.abs(response(impulse, frequency, 1 / period)) / np.median(stimulus[after]))
+        ideal = 20 * np.log10(np.abs(response(ideal_impulse[:impulse.size], frequency, 1 / period)))
+        upper.semilogx(frequency / 1e6, gain, style, label=label)
+        lower.semilogx(frequency / 1e6, gain - ideal, style, label=label)
+    upper.semilogx(frequency / 1e6, 20 * np.log10(np.abs(response(ideal_impulse, frequency, 1 / period))), ":",
+                   label="ideal ratios")
+    upper.set_ylabel("gain (dB)")
+    upper.set_ylim(-30, 15)
+    upper.legend()
+    lower.set_ylabel("less ideal (dB)")
+    lower.set_xlabel("frequency (MHz)")
+    for axes in (upper, lower):
+        axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out / "model_response_tt.png")
 
 
 def wakeup_plot(folder, out):
@@ -119,6 +150,8 @@ def main():
     commands = parser.add_subparsers(dest="command", required=True)
     signed = commands.add_parser("signoff", help="step, response and wake-up from a sign-off run")
     signed.add_argument("spec", type=Path, help="build/signoff/NAME/spec")
+    model = commands.add_parser("model", help="transistors against the model (one run folder of the model bench)")
+    model.add_argument("folder", type=Path)
     assist = commands.add_parser("assist", help="summing node with and without the assist (make assist-off)")
     assist.add_argument("assisted", type=Path)
     assist.add_argument("unassisted", type=Path)
@@ -129,6 +162,8 @@ def main():
     if args.command == "signoff":
         step_plots(args.spec / "step" / "tt", args.out)
         wakeup_plot(args.spec / "wakeup" / "tt", args.out)
+    elif args.command == "model":
+        model_response_plot(args.folder, args.out)
     elif args.command == "assist":
         assist_plot(args.assisted, args.unassisted, args.out)
     else:
