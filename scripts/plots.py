@@ -44,21 +44,6 @@ def step_plots(folder, out):
     figure.tight_layout()
     figure.savefig(out / "step_tt.png")
 
-    impulse = np.diff(output[first - 1:])
-    frequency = np.linspace(1e3, 10e6, 800)
-    measured = np.abs(response(impulse, frequency, clock)) / 0.1
-    ideal_impulse = np.diff(biquad_samples(np.r_[np.zeros(8), np.ones(400)], *DESIGN)[7:])
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.semilogx(frequency / 1e6, 20 * np.log10(measured), label="transistors, tt")
-    axes.semilogx(frequency / 1e6, 20 * np.log10(np.abs(response(ideal_impulse, frequency, clock))), "--", label="ideal ratios")
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("gain (dB)")
-    axes.set_ylim(-30, 15)
-    axes.grid(alpha=0.3, which="both")
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(out / "response_tt.png")
-
 
 def model_response_plot(folder, out):
     """Response of the transistors and the model from the model bench's released step, against
