@@ -15,7 +15,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from measure.filter import clock_period, response, sampled  # noqa: E402
+from measure.filter import response, sampled  # noqa: E402
 from measure.tests.synthetic import biquad_samples  # noqa: E402
 from measure.waveform import MeasureError, crossings, printed_figures, read  # noqa: E402
 from model.bench import STEP_SAMPLES  # noqa: E402
@@ -28,7 +28,6 @@ ASSIST_WINDOW_S = 150e-9
 
 def step_plots(folder, out):
     wave = read(folder / "step.txt", ["v(clk)", "v(outp)", "v(outn)", "v(inp)", "v(inn)"])
-    clock = 1 / clock_period(wave)
     edges, output = sampled(wave)
     _, stimulus = sampled(wave, "v(inp)", "v(inn)")
     first = np.flatnonzero(np.abs(np.diff(stimulus)) > 0.05)[0] + 1
