@@ -450,18 +450,138 @@ flow's rows have no bench yet. Both are listed in signoff/pending.
 
 .. figure:: plots/step_tt.png
 
-   Output of the step bench at tt, sampled before the ADC's switch opens
-   (same run; scripts/plots.py).
+   Output of the step bench at tt, sampled before the ADC's switch opens,
+   against the ideal ratios (same run; scripts/plots.py).
 
-.. figure:: plots/response_tt.png
+.. figure:: plots/model_response_tt.png
 
-   Response from the step at tt against the ideal ratios (same run).
+   Response of the transistors and of the model from the model bench's
+   released step at tt, 29 samples after release, against the ideal ratios,
+   with each one's departure from the ideal below (same run).
 
 .. figure:: plots/wakeup_tt.png
 
    Output after power-down release at tt (same run).
 
-6. Main OTA core layout
+6. Real-number model
+====================
+
+model/dalquad.sv is a real-number SystemVerilog model of the macro with
+the macro's ports (inp, inn, vcm, outp and outn as real values in volts).
+It contains the sequencer's RTL, so power-down, the wake-up count and
+ready are those of the logic. Both integrators move at the falling edge of
+the gated clock (the end of p2) and the next stage samples them at its
+rising edge (p1). For each integrator the charge on the summing node s is
+kept from the end of p1 to the end of p2, while the branch capacitors Cb
+bring in the voltages v that they sampled::
+
+    Cint (s - y) + (Cb_in + Cb_fb + Csum) s = Cint (s0 - y0) + Csum s0 - (Cb_in v_in + Cb_fb v_fb)
+    s = -(y / A0) (1 + a3 y^2)
+
+The assisting capacitors move the output by charge sharing at the start of
+p2, and the main OTA settles what remains with a time constant of
+1 / (2 pi GBW beta) within the p2 width, where
+beta = Cint / (Cint + Cb_in + Cb_fb + Csum). Each output is sampled by the
+next stage after settling within p1m. The model gives no credit for the
+followers' precharge, and its distortion holds only the main OTA's static
+cubic term a3.
+
+The model bench (model/bench.py, the command bench named model in
+signoff/dalquad.toml) reads every parameter at the corner that signoff
+gives: A0 and a3 from a DC sweep of the main OTA core's output over
++-0.45 V, GBW from its AC response into its heaviest p1 load (3.3 pF), the
+MIM unit from an AC run, the unit counts and wire loads from the
+whole-circuit deck that it simulates, and the p1m and p2 widths from that
+transistor run. The whole circuit and the model then take the same input:
+100 mV differential held through the power-down release, so that the
+integrators leave reset into a constant input. Both cutoffs come from the
+DTFT of the first difference of the output sampled as the step bench
+samples it, over the 29 samples after release, and the row compares the
+two. The bench also drives the model with two tones of 0.996 and
+1.035 MHz (51 and 53 cycles in 1024 samples), each 400 mVppd at the
+output, and prints the larger third-order product.
+
+The figures below come from the model bench at tt in the sign-off run
+named in section 5 (main OTA core extracted).
+
+==============================  ========
+Figure                          tt
+==============================  ========
+A0 (dB)                         MODEL_A0
+GBW into the p1 load (MHz)      MODEL_GBW
+a3 (1/V^2)                      MODEL_A3
+MIM unit (fF)                   MODEL_UNIT
+p1m / p2 widths (ns)            MODEL_WIDTHS
+Cutoff, transistors (MHz)       MODEL_TCUT
+Cutoff, model (MHz)             MODEL_MCUT
+Cutoff error (%)                MODEL_ERR
+Gain, transistors / model (dB)  MODEL_GAINS
+IM3 at the band edge (dBc)      MODEL_IM3
+==============================  ========
+
+Both cutoffs read about 0.3 % above the design's 1.0008 MHz because the
+record stops 29 samples after release, and the ideal ratios read
+1.0044 MHz on the same record. The model's IM3 covers the main OTA's cubic
+term alone. The transistors' HD3 at 800 mVppd (section 5) is some 27 dB
+higher, so the switches, the followers and the precharge, which the model
+leaves out, set the macro's distortion, and the IM3 row on the model is a
+bound from the main OTA only.
+
+The planted circuit fault puts CQ's top-plate switches on p1pc instead of
+p1e (tests/faults/cq_top_plate_phase.patch). The transistors' cutoff then
+moves to 1.336 MHz while the model, which reads only capacitors and OTA
+figures, stays at 1.004 MHz, and the model row fails with an error of
+24.8 % (model bench on a patched copy at tt).
+
+7. Sequencer
+============
+
+rtl/sequencer.sv gates the clock with a latch-based kit clock gate,
+synchronises the release of pd in two flops, counts to 18 and releases the
+integrators with a flop of its own, so that reset and ready come from a
+register. pd clears every flop asynchronously and stops the clock ahead of
+them. For the whole-circuit benches it is synthesised by Yosys onto the
+kit's cells (scripts/sequencer_netlist.py, committed as
+circuits/sequencer.sp with estimated wire loads, and rebuilt and compared
+by sign-off).
+
+The sequencer bench (tb/sequencer_bench.py) runs two Icarus simulations of
+the RTL with the kit's functional cell models. The self-checking testbench
+(tb/sequencer_tb.sv) contains the sequencer and the real-number model. It
+checks a supply start with only pd defined, power-down held for 40 cycles
+with the clock running, releases in either clock phase, pd pulses of 1 to
+45 ns, pulses in the middle of the count, and pd asserted while running.
+At every clock edge it checks that nothing moves in power-down, that reset
+is the complement of ready and that gclk follows clk after release; every
+wake-up must ungate gclk 17.5 to 18.5 cycles and raise ready 19.5 to
+20.5 cycles after pd falls, and the model's outputs must hold in
+power-down and reach 0.2 to 0.6 V differential 3 us after release with
+100 mV in. The reset test (tb/sequencer_reset.sv) starts from unknown
+state on every net and fails on any unknown output after pd has reset the
+sequencer. The planted logic fault (the released flop on a synchronous
+reset, tests/faults/sequencer_released_sync_reset.patch) leaves ready
+unknown after reset and fails the reset test.
+
+flow/sequencer_flow.py runs the stock OpenROAD flow of the design machine
+on the sequencer for sky130hd, with the slow and fast corners of the kit's
+library (ss_n40C_1v60 and ff_100C_1v95, the views nearest to ss_cold and
+ff_hot; the library has no 125 C view), a 5 % derate early and late, and
+clock-tree timing repair from the constraints after the tree is built.
+pd is bounded at 10 ns with no hold check, because it acts asynchronously
+and is synchronised, and reset and ready have a 10 ns output budget. The
+routed block in the same sign-off run:
+
+==================================  ==========  ==========
+Figure                              slow        fast
+==================================  ==========  ==========
+Worst setup slack (ns)              FLOW_SS     FLOW_SF
+Worst hold slack (ns)               FLOW_HS     FLOW_HF
+==================================  ==========  ==========
+
+It has FLOW_CELLS cells (FLOW_AREA um2 of cells, 16 of them taps) on a
+60 x 60 um die, and FLOW_DRC routing violations.
+
+8. Main OTA core layout
 =======================
 
 .. figure:: plots/main_ota_layout.png
@@ -498,7 +618,7 @@ capacitance, the main_ota bench on the extracted netlist at its corners,
 and the planted layout fault (a replica sink drawn with its gate on cmfb),
 which LVS must catch.
 
-7. Power-down current
+9. Power-down current
 =====================
 
 Current of each block with pd high and the bench clock running, at
@@ -586,8 +706,8 @@ generator's leakage make 0.52 uA of it.
      - 0.01098
      -  
 
-8. Crossings
-============
+10. Crossings
+=============
 
 ``make crossings`` (sweeps/crossings.py with sweeps/crossings.toml) runs
 each block's shortest bench and the whole-circuit step bench at ss, 125 C,
@@ -734,8 +854,8 @@ longer phase at ff_hot with high passives. Gain and cutoff are met at every cros
      - 1.979 met
      - 0.9736 met
 
-9. Assist disconnected
-======================
+11. Assist disconnected
+=======================
 
 ``make assist-off`` runs the integrator and distortion benches at ss_cold
 on the project and on a copy patched by sweeps/assist_off.patch, whose
@@ -781,7 +901,47 @@ does not carry the settling there.
      - 796.41
      - 796.21
 
-10. Verification
+12. HD3 against output amplitude
+================================
+
+``make hd3-amplitude`` runs the distortion bench at tt with the input
+amplitude swept, by ``signoff sim`` with no mismatch (run of commit
+1c8a7db on 2026-12-24, main OTA core extracted, every other block on its
+schematic). HD3 rises by about 2 dB for each dB of output, as a cubic term
+does, and stays 10 dB inside the limit at 1000 mVppd.
+
+======================  =======  =======  =======  =======
+Output (mVppd)          400.1    599.9    799.6    999.1
+HD3 (dBc)               -84.10   -78.47   -73.69   -70.07
+HD2 (dBc)               -98.09   -98.05   -100.14  -98.09
+======================  =======  =======  =======  =======
+
+.. figure:: plots/hd3_amplitude_tt.png
+
+   HD3 of the fs/64 tone against the output amplitude at tt
+   (``make hd3-amplitude``, then ``make sweep-plots``).
+
+13. Views delivered
+===================
+
+The macro is delivered as the views below. The generated ones are built
+from the committed sources by ``make views`` and ``make flow`` and are not
+committed.
+
+===============================  ===========================================  ==========================
+View                             Files                                        Made by
+===============================  ===========================================  ==========================
+SPICE netlist of the macro       circuits/dalquad.sp and the block files      hand-written
+Sequencer RTL                    rtl/sequencer.sv                             hand-written
+Sequencer on kit cells (SPICE)   circuits/sequencer.sp                        scripts/sequencer_netlist.py
+Main OTA core layout (GDS)       build/layout/main_ota.gds                    layout/main_ota.py
+Main OTA core extraction         build/extracted/main_ota_merged.spice        Magic through signoff
+Real-number model                model/dalquad.sv                             hand-written
+Synthesised sequencer            build/flow/results/.../1_2_yosys.v           ``make flow``
+Routed sequencer (DEF, GDS)      build/flow/results/.../6_final.def, .gds     ``make flow``
+===============================  ===========================================  ==========================
+
+14. Verification
 ================
 
 Every row is judged by `signoff run signoff/dalquad.toml` at the corners
@@ -848,7 +1008,7 @@ of wall time on the 8-core design machine, over the 30-minute aim; the
 planted faults, the main OTA's own sign-off and the measurement tests are
 inside that time.
 
-11. Open items
+15. Open items
 ==============
 
 Rows not met, parts not built and the misses of the sweeps outside CI are

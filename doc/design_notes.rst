@@ -489,3 +489,92 @@ strap now has a metal-1 apron under a vss plate of metal 2 over a tap
 strip, which brings the two inputs to 12.76 and 12.79 fF; the integrator
 bench then read settle_p2 of 0.021, 0.0997 and 0.027 % and settle_p1 of
 0.088, 0.082 and 0.047 %.
+
+9. Model
+========
+
+9.1 Sequencer left unknown in the model
+---------------------------------------
+
+The sequencer's flops clear on the rising edge of pd, as the kit's
+asynchronous-reset flops are modelled. A model testbench that held pd high
+from time zero gave no edge, and ready stayed unknown. The model bench
+raises pd 10 ps after time zero, and the sequencer's testbenches start pd
+unknown, so that pd alone resets the logic as it does at a supply start.
+
+9.2 Model record ahead of the bench clock
+-----------------------------------------
+
+The step measurement rejected the first model record because its gated
+clock rose before the bench clock crossed mid-supply. Points were stamped
+at the start of a simulation step and sampled half a step later. The
+model's logic clock now lags the recorded clock by one step, as the clock
+buffer does in the macro, and points are recorded in the middle of a step.
+
+9.3 MIM unit read as zero
+-------------------------
+
+ngspice's wrdata writes a complex AC vector as two columns of one name,
+and the reader kept the imaginary column, which is zero. The OTA deck now
+writes real() of the capacitor's current.
+
+9.4 Schematic core brought back by an include
+---------------------------------------------
+
+circuits/integrator.sp includes circuits/main_ota.sp, so a deck that
+included the filter's files after the sign-off netlist would have put the
+schematic core back over the extracted one. The model bench inlines the
+deck's includes and leaves out every file that defines a cell of the
+sign-off netlist.
+
+9.5 Integrators left charged in power-down
+------------------------------------------
+
+The first model cleared its integrators at the next rising edge of the
+gated clock while reset was high. With pd asserted while running, the
+clock stops at once and the states were kept, while in the macro the reset
+switches short every Cint as soon as reset rises. The model now clears
+both integrators on the rising edge of reset. The output port keeps its
+value, as it does on the bench ADC's capacitors with p1m open.
+
+10. Sequencer logic and flow
+============================
+
+10.1 Unknown read from a concatenation in Icarus
+------------------------------------------------
+
+The reset test first counted 211 unknown outputs on outputs that were all
+0 or 1: Icarus 13 returns true for $isunknown of a concatenation of nets
+whatever their values. Each output is now tested on its own.
+
+10.2 Testbench stalled after the first release
+----------------------------------------------
+
+The self-checking testbench read the release time in the same time step
+in which its monitor wrote it, so the wait for the next check came out
+negative and the run stopped advancing. The check now waits 1 ps first
+and fails if no release was recorded.
+
+10.3 Clock cells held apart from the supply
+-------------------------------------------
+
+The RTL's clock buffer and clock gate were first marked dont_touch for the
+flow. The flow then left both out of the global power connection
+(ODB-0383), and clock tree synthesis stopped (ODB-0370). Neither cell is
+marked now.
+
+10.4 Clock buffer removed by placement
+--------------------------------------
+
+Timing-driven global placement removes buffers before it starts, and it
+took out the RTL's clkbuf_4 (RSZ-0026). The flow runs global placement
+without timing, which costs a block of 43 logic cells nothing, and the
+clock tree is built below the buffer as in the RTL.
+
+10.5 Slack of each corner
+-------------------------
+
+This OpenROAD has no corner option on report_worst_slack, and the flow's
+own report gives the worst of both corners to two decimals. A hook after
+the final report writes the worst setup and hold slack of each corner,
+and the flow script checks them against the flow's metrics.
