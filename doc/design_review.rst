@@ -142,7 +142,9 @@ the datasheet.
      - serious
      - The ports table requires pd high until vdd is in range; the flops
        are reset by pd.
-     - sequencer_ramp bench (ramp with pd held, then the wake-up count)
+     - sequencer_ramp bench (ramp with pd held, then the wake-up count);
+       sequencer bench (supply start from unknown state with pd alone
+       defined, logic_bench and logic_reset)
    * - V1
      - The first followers copied the output with -10 to -13 % gain error,
        so the assisting capacitor stored an error charge as large as the
