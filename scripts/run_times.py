@@ -11,7 +11,15 @@ import re
 import sys
 from pathlib import Path
 
-BENCHES = ("step", "distortion", "function", "wakeup", "integrator")
+# bench, its deck, and the log of the whole-circuit run in each run folder
+BENCHES = (
+    ("step",       "benches/step.sp",       "run.log"),
+    ("distortion", "benches/distortion.sp", "run.log"),
+    ("function",   "benches/function.sp",   "run.log"),
+    ("wakeup",     "benches/wakeup.sp",     "run.log"),
+    ("integrator", "benches/integrator.sp", "run.log"),
+    ("model",      "model/step.sp",         "step.log"),
+)
 
 
 def stop_us(deck):
@@ -28,9 +36,12 @@ def main():
     print("| Bench | Run | Simulated (us) | Analysis CPU (s) | s per us |")
     print("|---|---|---|---|---|")
     total = 0.0
-    for bench in BENCHES:
-        simulated = stop_us(Path("benches") / f"{bench}.sp")
-        for log in sorted((args.spec / bench).glob("*/run.log")):
+    for bench, deck, name in BENCHES:
+        simulated = stop_us(Path(deck))
+        logs = sorted((args.spec / bench).glob(f"*/{name}"))
+        if not logs:
+            sys.exit(f"{args.spec / bench} holds no {name}")
+        for log in logs:
             found = re.search(r"Total analysis time \(seconds\) = ([\d.eE+-]+)", log.read_text(errors="replace"))
             if not found:
                 sys.exit(f"{log} holds no analysis time")
