@@ -507,16 +507,16 @@ named in section 5 (main OTA core extracted).
 ==============================  ========
 Figure                          tt
 ==============================  ========
-A0 (dB)                         MODEL_A0
-GBW into the p1 load (MHz)      MODEL_GBW
-a3 (1/V^2)                      MODEL_A3
-MIM unit (fF)                   MODEL_UNIT
-p1m / p2 widths (ns)            MODEL_WIDTHS
-Cutoff, transistors (MHz)       MODEL_TCUT
-Cutoff, model (MHz)             MODEL_MCUT
-Cutoff error (%)                MODEL_ERR
-Gain, transistors / model (dB)  MODEL_GAINS
-IM3 at the band edge (dBc)      MODEL_IM3
+A0 (dB)                         79.02
+GBW into the p1 load (MHz)      97.07
+a3 (1/V^2)                      0.346
+MIM unit (fF)                   53.05
+p1m / p2 widths (ns)            20.31 / 23.94
+Cutoff, transistors (MHz)       1.0006
+Cutoff, model (MHz)             1.0041
+Cutoff error (%)                0.354
+Gain, transistors / model (dB)  12.016 / 12.021
+IM3 at the band edge (dBc)      -100.97
 ==============================  ========
 
 Both cutoffs read about 0.3 % above the design's 1.0008 MHz because the
@@ -574,12 +574,12 @@ routed block in the same sign-off run:
 ==================================  ==========  ==========
 Figure                              slow        fast
 ==================================  ==========  ==========
-Worst setup slack (ns)              FLOW_SS     FLOW_SF
-Worst hold slack (ns)               FLOW_HS     FLOW_HF
+Worst setup slack (ns)              7.592     9.199
+Worst hold slack (ns)               0.637     0.167
 ==================================  ==========  ==========
 
-It has FLOW_CELLS cells (FLOW_AREA um2 of cells, 16 of them taps) on a
-60 x 60 um die, and FLOW_DRC routing violations.
+It has 59 cells (555.5 um2 of cells, 16 of them taps) on a
+60 x 60 um die, and 0 routing violations.
 
 8. Main OTA core layout
 =======================
