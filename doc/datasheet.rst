@@ -574,8 +574,8 @@ routed block in the same sign-off run:
 ==================================  ==========  ==========
 Figure                              slow        fast
 ==================================  ==========  ==========
-Worst setup slack (ns)              7.592     9.199
-Worst hold slack (ns)               0.637     0.167
+Worst setup slack (ns)              7.592       9.199
+Worst hold slack (ns)               0.637       0.167
 ==================================  ==========  ==========
 
 It has 59 cells (555.5 um2 of cells, 16 of them taps) on a
