@@ -490,6 +490,27 @@ strip, which brings the two inputs to 12.76 and 12.79 fF; the integrator
 bench then read settle_p2 of 0.021, 0.0997 and 0.027 % and settle_p1 of
 0.088, 0.082 and 0.047 %.
 
+8.3 CMFB capacitors in common centroid
+--------------------------------------
+
+The CMFB capacitors were redrawn with each one split into two equal units
+(4.9 um and 3.49 um squares), the p and n units of each pair on the
+diagonals of two cross-quads, with trunks of equal length on both sides.
+The core passed DRC, LVS and pex (42.40 x 113.29 um) and the loop margins
+moved by less than 0.3 degrees, but the integrator bench at tt read
+settle_p1 of 0.127 % against 0.088 % with the mirrored plates, and
+0.127 to 0.199 % over five orders of the CMFB's metal-2 lines. The worst
+value falls in the second cycle of the 45 % duty copy, where the output is
+31 mV and a near-constant 20 to 40 uV between CQ's held charge and the
+output sets the ratio. Swapping parasitic capacitances between the two
+extractions in scratch copies of the netlist brought it back to 0.093 %
+only with the old output and cmfb couplings, and to 0.104 % with the old
+unequal coupling of the cmref trunk onto outp, so the mirrored drawing's
+figure seems to rest on couplings that partly cancel. The mirrored plates
+are kept, and the common-centroid drawing waits for the core's remaining
+unequal couplings (ncas to outp 1.15 fF against 2.44 fF to outn, for
+example) to be evened out.
+
 9. Model
 ========
 
