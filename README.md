@@ -11,12 +11,19 @@ next stage's sampling capacitors (precharging). It runs from 1.62 to 1.98 V
 over -40 to 125 C.
 
 ```
- inp/inn --> [Cin, Ca1] --> INTEGRATOR 1 --> [C2, Ca2] --> INTEGRATOR 2 --> output switches --> outp/outn
-              ^              main OTA 1,                    main OTA 2,                  |
-              |              followers 1                    followers 2, CQ              |
-              +---------------------- C1 (gain 4 with Cin) <------------------------------+
- clk --> SEQUENCER (clock gate, reset, ready) --> CLOCK GENERATOR --> phases of every switch
- pd  --> BIAS (constant gm, start-up) --> main OTAs and followers       vcm --> CMFB, reset, plates
+          +--------------------------------------------------------------+
+ inp ---->|  Cin, Ca1 --> INTEGRATOR 1 --> C2, Ca2 --> INTEGRATOR 2 --+  |
+ inn ---->|    ^          main OTA 1,                  main OTA 2,    |  |
+          |    |          followers 1                  followers 2    |  |
+          |    |                                       CQ (damping)   |  |
+          |    +------------------ C1 <-------------------------------+  |
+          |                                                           |  |
+          |                                           output switches +--+----> outp, outn
+ clk ---->|  SEQUENCER --> gclk, reset --> CLOCK GENERATOR --> phases    |
+ pd  ---->|     |  (clock gate, count, ready)                            +----> ready
+          |     +--> BIAS (constant gm, start-up) --> OTAs, followers    |
+ vcm ---->|  CMFB, reset level and bottom plates; 3.4 pF decoupling      |
+          +--------------------------------------------------------------+
 ```
 
 ## 1. Results
@@ -104,21 +111,29 @@ The generated views are the sequencer's netlist, the main OTA core's GDS
 extraction (Magic's, through `signoff extract`, with each multi-finger
 device merged back by scripts/merge_fingers.py). None of them is committed.
 
-Sweeps that run outside CI, each writing a table into build/sweeps/ that the
-datasheet records:
+The sequencer through the stock OpenROAD flow, with its synthesised netlist,
+routed DEF and GDS in build/flow (the flow bench runs the same script):
 
-    make crossings     every block bench and the step bench at the crossings of supply, temperature and passives
-    make assist-off    integrator and distortion benches at ss_cold with and without the assist
-    make powerdown     supply current of each block in power-down at ff_hot
+    make flow
 
-Datasheet pictures, after a sign-off run (plots need matplotlib):
+Sweeps that run outside CI, each writing its results into build/sweeps/ for
+the datasheet:
+
+    make crossings       every block bench and the step bench at the crossings of supply, temperature and passives
+    make assist-off      integrator and distortion benches at ss_cold with and without the assist
+    make powerdown       supply current of each block in power-down at ff_hot
+    make hd3-amplitude   distortion bench at tt over four output amplitudes
+
+Datasheet pictures, after a sign-off run and the sweeps (plots need matplotlib):
 
     make plots
+    make sweep-plots
     make layout-plot
 
-The tools come with the design machine: ngspice, Yosys, KLayout with its
-Python module, Magic and netgen (used by signoff), the sky130A PDK under
-PDK_ROOT, and signoff. .ci/run installs the Python packages of
+The tools come with the design machine: ngspice, Yosys, Icarus Verilog,
+OpenROAD and its flow scripts under FLOW_HOME, KLayout with its Python
+module, Magic and netgen (used by signoff), the sky130A PDK under PDK_ROOT,
+and signoff. .ci/run installs the Python packages of
 requirements.txt into build/venv.
 
 ## 4. Layout of the repository
@@ -127,10 +142,13 @@ requirements.txt into build/venv.
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit for each block |
 | rtl/ | the sequencer in SystemVerilog |
+| model/ | the real-number model of the macro and its command bench, with their tests |
+| tb/ | the sequencer's self-checking testbench and reset test in Icarus, with the bench script |
+| flow/ | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
 | layout/ | the KLayout script that draws the main OTA core |
 | benches/ | ngspice decks, one for each bench of signoff/dalquad.toml and signoff/main_ota.toml |
 | measure/ | Python measurements read by the benches, with their tests |
-| scripts/ | the capacitor-ratio design, the assist model, the sequencer netlister, the finger merger, tables and plots |
+| scripts/ | the capacitor-ratio design, the assist estimate, the sequencer netlister, the finger merger, tables and plots |
 | sweeps/ | the make targets that run outside CI, with their tests |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review and design notes |
