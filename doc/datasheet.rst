@@ -1011,5 +1011,26 @@ inside that time.
 15. Open items
 ==============
 
-Rows not met, parts not built and the misses of the sweeps outside CI are
-listed, with their figures, in signoff/pending, which CI prints.
+The items below are open. Each stands in signoff/pending with its figures,
+and CI prints that list.
+
+- Follower precharge (row precharge): 68.7 % at tt and 56.2 % at ff_hot
+  against 80 %, after the attempts recorded in the design notes (Precharge
+  within p1pc). The class-AB output stage slews on the 6 to 10 uA that the
+  folded cascode gives its gate nodes.
+- CI wall time: CI_TIME against the 30-minute aim. The locked rows need
+  about CPU_MIN CPU minutes of whole-circuit transients at 84 to 104 s of
+  CPU per simulated microsecond, and the model's planted fault repeats the
+  model bench after the rows. A longer maximum step, trtol=14, gear
+  integration and device bypass were run and dropped (design notes, Faster
+  integration tried and dropped).
+- CMFB capacitors in common centroid: drawn and dropped, because the
+  integrators' p1 settling missed its row with them (design notes, CMFB
+  capacitors in common centroid).
+- Crossings (section 10): the main OTA's GBW on its bench, the precharge
+  and the integrators' settling miss at three crossings each.
+- Assist at ss_cold (section 11): the assist does not improve the settling
+  there.
+- The main OTA's CMFB start-up bench (main_ota_cmfb) has no row, so signoff
+  does not run it; the macro's output common mode after wake-up is
+  printed by the wakeup bench (outcm_error_mv).
