@@ -149,13 +149,16 @@ row in the characteristics).
 ==================
 
 Worst value of each row at each corner in the sign-off run of commit
-d299d3e on 2026-12-24 (``.ci/run`` on a clean clone, SIGNOFF OPEN; table
-written by scripts/results_table.py from that run's values.csv). Every
-bench that holds the main OTA simulates its drawn core as Magic extracted
-it (capacitance only, fingers merged); the bias, switches, followers, clock
-generator and sequencer are on their schematics. The follower precharge is
-the one row of the macro not met; the model's, the sequencer bench's and the
-flow's rows have no bench yet. Both are listed in signoff/pending.
+d7a1ebe on 2026-12-24 (``.ci/run`` on a clean clone, SIGNOFF OPEN; table
+written by scripts/results_table.py from that run's values.csv). The last
+column gives the source of each row. Every bench that holds the main OTA
+simulates its drawn core as Magic extracted it (capacitance only, fingers
+merged), and the bias, switches, followers, clock generator and sequencer
+(as kit cells) are on their schematics. The model's rows come from the
+model bench, the sequencer's from Icarus and the flow's from the routed
+sequencer. The follower precharge is the one row not met, and is listed in
+signoff/pending. The two stretch rows, IM3 on the model and the power-down
+current, are met.
 
 .. list-table::
    :header-rows: 1

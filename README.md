@@ -29,15 +29,18 @@ over -40 to 125 C.
 ## 1. Results
 
 The table below holds the worst figure of each row at each corner from the
-sign-off run of commit d299d3e on 2026-12-24 (`.ci/run` on a clean clone,
-SIGNOFF OPEN). The main OTA core is drawn (layout/main_ota.py), and every
-bench that holds it, its own main_ota bench included, simulates its Magic
+sign-off run of commit d7a1ebe on 2026-12-24 (`.ci/run` on a clean clone,
+SIGNOFF OPEN), with the source of each. The main OTA core is drawn
+(layout/main_ota.py), and every bench that holds it simulates its Magic
 extraction (capacitance only, fingers merged). The other blocks (bias,
 switches, followers, clock generator, and the sequencer as kit cells) are on
-their schematics. In the same run signoff/main_ota.toml passed DRC, LVS,
-pex and its row, loop_margin (SIGNOFF PASS). The only row of the macro that misses is the follower
-precharge; the rows of the model, the sequencer's benches and its flow are
-not built yet (signoff/pending).
+their schematics. The real-number model is compared with the transistors by
+its own bench, the sequencer is checked in Icarus and routed by the stock
+OpenROAD flow, and all four planted faults were caught. In the same run
+signoff/main_ota.toml passed DRC, LVS, pex and its row, loop_margin
+(SIGNOFF PASS). The only row of the macro that misses is the follower
+precharge (signoff/pending). The datasheet, doc/datasheet.rst, gives the
+figures behind each row.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | mismatch |
 |---|---|---|---|---|---|---|
