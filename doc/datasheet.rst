@@ -64,7 +64,8 @@ inp, inn    input      shunt voltage, common mode 0.6 to 1.1 V, up to 200 mVppd
                        differential in band
 outp, outn  output     filtered output, common mode vcm, 800 mVppd differential
                        full scale; valid at the end of each high clock phase,
-                       floating while the clock is low
+                       floating while the clock is low and in
+                       power-down
 vcm         input      common-mode reference, vdd/2
 clk         input      20 MHz clock, duty 45 to 55 %
 pd          input      power-down, active high, asynchronous; must be high
@@ -903,6 +904,13 @@ does not carry the settling there.
    * - distortion.out_mvppd
      - 796.41
      - 796.21
+
+.. figure:: plots/assist_off_ss_cold.png
+
+   Differential summing node of integrator 1 over the first three cycles
+   after release at ss_cold, 45 % duty, with and without the assist (the
+   same runs; ``make sweep-plots``). The assist cuts the kick at the start
+   of p2, and the main OTA settles both within p2.
 
 12. HD3 against output amplitude
 ================================
