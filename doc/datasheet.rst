@@ -171,6 +171,7 @@ current, are met.
      - ss_cold
      - ff_hot
      - mismatch
+     - Source
    * - Passband gain, untrimmed
      - >= 11.7 and <= 12.3
      - dB
@@ -178,6 +179,7 @@ current, are met.
      - 12.04
      - 12.01
      -  
+     - transistors, OTA core extracted
    * - Passband gain under mismatch, untrimmed
      - >= 11.7 and <= 12.3
      - dB
@@ -185,6 +187,7 @@ current, are met.
      -  
      -  
      - 12.02 to 12.03
+     - transistors, OTA core extracted
    * - Cutoff frequency (-3 dB), OTA core extracted
      - >= 0.97 and <= 1.03
      - MHz
@@ -192,6 +195,7 @@ current, are met.
      - 0.9989
      - 0.9996
      -  
+     - transistors, OTA core extracted
    * - HD3, fs/64 tone at 800 mVppd output
      - <= -60
      - dBc
@@ -199,6 +203,7 @@ current, are met.
      - -74.16
      - -77.89
      -  
+     - transistors, OTA core extracted
    * - Input-referred noise to 10 MHz, estimate from .noise
      - <= 200
      - uVrms
@@ -206,6 +211,7 @@ current, are met.
      - 120.8
      - 129
      -  
+     - transistors, OTA core extracted
    * - Active power
      - <= 4
      - mW
@@ -213,6 +219,7 @@ current, are met.
      -  
      -  
      -  
+     - transistors, OTA core extracted
    * - Output error 3 us after power-down release
      - <= 1
      - %
@@ -220,13 +227,15 @@ current, are met.
      - 0.005595
      - 0.006223
      -  
+     - transistors, OTA core extracted
    * - Model cutoff against transistors
      - <= 2
      - %
+     - 0.3541
      -  
      -  
      -  
-     -  
+     - model against transistors
    * - Rejection of a 4.06 MHz tone against the passband, typical
      - >= 20
      - dB
@@ -234,6 +243,7 @@ current, are met.
      -  
      -  
      -  
+     - transistors, OTA core extracted
    * - Rejection of a 4.06 MHz tone against the passband
      - >= 20
      - dB
@@ -241,6 +251,7 @@ current, are met.
      - 23.37
      - 23.34
      -  
+     - transistors, OTA core extracted
    * - Main OTA loop phase margin, worst phase network
      - >= 60
      - deg
@@ -248,6 +259,7 @@ current, are met.
      - 67.82
      - 65.63
      -  
+     - transistors, OTA core extracted
    * - Main OTA common-mode loop phase margin, worst phase network
      - >= 45
      - deg
@@ -255,6 +267,7 @@ current, are met.
      - 92.88
      - 91.91
      -  
+     - transistors, OTA core extracted
    * - Auxiliary follower phase margin, worst load
      - >= 45
      - deg
@@ -262,6 +275,7 @@ current, are met.
      - 64.4
      - 66.37
      -  
+     - transistors, OTA core extracted
    * - Bias start-up to 1% of final current
      - <= 700
      - ns
@@ -269,48 +283,55 @@ current, are met.
      - 331.9
      - 203.2
      -  
+     - transistors, OTA core extracted
    * - Sequencer self-checking bench failures
      - <= 0
      -  
+     - 0
      -  
      -  
      -  
-     -  
+     - logic simulation
    * - Sequencer outputs unknown after reset
      - <= 0
      -  
+     - 0
      -  
      -  
      -  
-     -  
+     - logic simulation
    * - Sequencer setup slack, worst of slow and fast
      - >= 0
      - ns
+     - 7.592
      -  
      -  
      -  
-     -  
+     - routed sequencer
    * - Sequencer hold slack, worst of slow and fast
      - >= 0
      - ns
+     - 0.167
      -  
      -  
      -  
-     -  
+     - routed sequencer
    * - Sequencer routing violations
      - <= 0
      -  
+     - 0
      -  
      -  
      -  
-     -  
+     - routed sequencer
    * - Two-tone IM3 at the band edge, model
      - <= -66 (stretch)
      - dBc
+     - -101
      -  
      -  
      -  
-     -  
+     - model
    * - Power-down current, bench clock running
      - <= 2 (stretch)
      - uA
@@ -318,97 +339,7 @@ current, are met.
      -  
      - 0.6886
      -  
-   * - Switch on-resistance over vcm +-0.25 V and the input range
-     - <= 600
-     - ohm
-     - 334.1
-     - 337.6
-     - 335.1
-     -  
-   * - Switch on-resistance at 125 C over vcm +-0.25 V and the input range
-     - <= 600
-     - ohm
-     - 425.9
-     - 527.8
-     - 335.1
-     -  
-   * - Clock ungated after pd falls, supply ramped with pd held
-     - >= 17.5 and <= 18.5
-     - cycles
-     - 18.03
-     - 18.04
-     - 18.02
-     -  
-   * - Integrators released after pd falls, supply ramped with pd held
-     - >= 19.5 and <= 20.5
-     - cycles
-     - 20.02
-     - 20.03
-     - 20.02
-     -  
-   * - ready held low through the supply ramp
-     - <= 0.2
-     - V
-     - 0.08086
-     - 0.1058
-     - 0.05258
-     -  
-   * - Frozen networks: operating point against a transient from it
-     - <= 10
-     - mV
-     - 9.6e-05
-     - 0.000583
-     - 4.4e-05
-     -  
-   * - Noise networks: operating point against a transient from it
-     - <= 10
-     - mV
-     - 0
-     - 0.004359
-     - 0.000321
-     -  
-   * - Main OTA input pair tail voltage
-     - >= 0.15
-     - V
-     - 0.2961
-     - 0.1644
-     - 0.4382
-     -  
-   * - Main OTA GBW into its heaviest p1 load
-     - >= 80
-     - MHz
-     - 97.1
-     - 108.6
-     - 82.79
-     -  
-   * - Main OTA DC gain at the ends of the output swing
-     - >= 50
-     - dB
-     - 77.6
-     - 73.36
-     - 76.27
-     -  
-   * - Follower gain error over vcm +-0.25 V
-     - <= 1
-     - %
-     - 0.04676
-     - 0.02827
-     - 0.4195
-     -  
-   * - Follower offset at vcm
-     - <= 3
-     - mV
-     - 0.4979
-     - 1.142
-     - 0.132
-     -  
-   * - Follower precharge of its p1 load within p1pc
-     - >= 80
-     - %
-     - 68.72
-     - 90.78
-     - 56.2
-     -  
+     - transistors, OTA core extracted
    * - Share of each integrator's net charge delivered in p2a
      - >= 50
      - %
@@ -416,6 +347,7 @@ current, are met.
      - 107
      - 84.51
      -  
+     - transistors, OTA core extracted
    * - Sampled value against its settled value in p1, 45 % and 55 % duty
      - <= 0.1
      - %
@@ -423,6 +355,7 @@ current, are met.
      - 0.08198
      - 0.04677
      -  
+     - transistors, OTA core extracted
    * - Charge transfer against its settled value in p2, 45 % and 55 % duty
      - <= 0.1
      - %
@@ -430,6 +363,111 @@ current, are met.
      - 0.0997
      - 0.02724
      -  
+     - transistors, OTA core extracted
+   * - Switch on-resistance over vcm +-0.25 V and the input range
+     - <= 600
+     - ohm
+     - 334.1
+     - 337.6
+     - 335.1
+     -  
+     - transistors, schematic
+   * - Switch on-resistance at 125 C over vcm +-0.25 V and the input range
+     - <= 600
+     - ohm
+     - 425.9
+     - 527.8
+     - 335.1
+     -  
+     - transistors, schematic
+   * - Clock ungated after pd falls, supply ramped with pd held
+     - >= 17.5 and <= 18.5
+     - cycles
+     - 18.03
+     - 18.04
+     - 18.02
+     -  
+     - transistors, kit cells
+   * - Integrators released after pd falls, supply ramped with pd held
+     - >= 19.5 and <= 20.5
+     - cycles
+     - 20.02
+     - 20.03
+     - 20.02
+     -  
+     - transistors, kit cells
+   * - ready held low through the supply ramp
+     - <= 0.2
+     - V
+     - 0.08086
+     - 0.1058
+     - 0.05258
+     -  
+     - transistors, kit cells
+   * - Frozen networks: operating point against a transient from it
+     - <= 10
+     - mV
+     - 9.6e-05
+     - 0.000583
+     - 4.4e-05
+     -  
+     - transistors, OTA core extracted
+   * - Noise networks: operating point against a transient from it
+     - <= 10
+     - mV
+     - 0
+     - 0.004359
+     - 0.000321
+     -  
+     - transistors, OTA core extracted
+   * - Main OTA input pair tail voltage
+     - >= 0.15
+     - V
+     - 0.2961
+     - 0.1644
+     - 0.4382
+     -  
+     - transistors, OTA core extracted
+   * - Main OTA GBW into its heaviest p1 load
+     - >= 80
+     - MHz
+     - 97.1
+     - 108.6
+     - 82.79
+     -  
+     - transistors, OTA core extracted
+   * - Main OTA DC gain at the ends of the output swing
+     - >= 50
+     - dB
+     - 77.6
+     - 73.36
+     - 76.27
+     -  
+     - transistors, OTA core extracted
+   * - Follower gain error over vcm +-0.25 V
+     - <= 1
+     - %
+     - 0.04676
+     - 0.02827
+     - 0.4195
+     -  
+     - transistors, schematic
+   * - Follower offset at vcm
+     - <= 3
+     - mV
+     - 0.4979
+     - 1.142
+     - 0.132
+     -  
+     - transistors, schematic
+   * - Follower precharge of its p1 load within p1pc
+     - >= 80
+     - %
+     - 68.72
+     - 90.78
+     - 56.2
+     -  
+     - transistors, schematic
    * - p1m after the precharge at 45 % clock duty
      - >= 13
      - ns
@@ -437,6 +475,7 @@ current, are met.
      - 15.68
      - 18.45
      -  
+     - transistors, schematic
    * - Non-overlap from p1 to p2
      - >= 0.5
      - ns
@@ -444,13 +483,15 @@ current, are met.
      - 1.826
      - 0.8978
      -  
+     - transistors, schematic
    * - Non-overlap from p2 to p1
      - >= 0.5
      - ns
      - 1.288
      - 1.979
      - 0.9736
-     -
+     -  
+     - transistors, schematic
 
 .. figure:: plots/step_tt.png
 
@@ -985,39 +1026,46 @@ one thread a run; scripts/run_times.py):
 =============  ============  ==============  =================  ========
 Bench          Run           Simulated (us)  Analysis CPU (s)   s per us
 =============  ============  ==============  =================  ========
-step           ff_hot        4.7             444                94
-step           ss_cold       4.7             470                100
-step           tt            4.7             440                94
-step           tt_sample_1   4.7             450                96
-step           tt_sample_10  4.7             414                88
-step           tt_sample_2   4.7             446                95
-step           tt_sample_3   4.7             439                93
-step           tt_sample_4   4.7             402                85
-step           tt_sample_5   4.7             452                96
-step           tt_sample_6   4.7             452                96
-step           tt_sample_7   4.7             471                100
-step           tt_sample_8   4.7             407                87
-step           tt_sample_9   4.7             412                88
-distortion     ff_hot        9.5             903                95
-distortion     ss_cold       9.5             992                104
-distortion     tt            9.5             935                98
-function       ff_hot        5.4             451                84
-function       ss_cold       5.4             515                95
-function       tt            5.4             509                94
-wakeup         ff_hot        6.5             581                89
-wakeup         ss_cold       6.5             650                100
-wakeup         tt            6.5             672                103
-integrator     ff_hot        1.15            351                305
-integrator     ss_cold       1.15            382                332
-integrator     tt            1.15            364                316
+step           ff_hot        4.7             661                141
+step           ss_cold       4.7             746                159
+step           tt            4.7             712                152
+step           tt_sample_1   4.7             767                163
+step           tt_sample_10  4.7             702                149
+step           tt_sample_2   4.7             717                153
+step           tt_sample_3   4.7             732                156
+step           tt_sample_4   4.7             706                150
+step           tt_sample_5   4.7             701                149
+step           tt_sample_6   4.7             644                137
+step           tt_sample_7   4.7             685                146
+step           tt_sample_8   4.7             692                147
+step           tt_sample_9   4.7             711                151
+distortion     ff_hot        9.5             1295               136
+distortion     ss_cold       9.5             1464               154
+distortion     tt            9.5             1423               150
+function       ff_hot        5.4             652                121
+function       ss_cold       5.4             758                140
+function       tt            5.4             760                141
+wakeup         ff_hot        6.5             796                122
+wakeup         ss_cold       6.5             981                151
+wakeup         tt            6.5             859                132
+integrator     ff_hot        1.15            475                413
+integrator     ss_cold       1.15            571                497
+integrator     tt            1.15            514                447
+model          tt            2.56            287                112
 =============  ============  ==============  =================  ========
 
-The whole-circuit benches took 84 to 104 s of CPU per simulated
-microsecond with the extracted core, the integrator bench 305 to 332, and
-217 CPU minutes in all. The whole of ``.ci/run`` took 1955 s (32.6 minutes)
-of wall time on the 8-core design machine, over the 30-minute aim; the
-planted faults, the main OTA's own sign-off and the measurement tests are
-inside that time.
+The whole-circuit runs, the model bench's transistor step among them, took
+112 to 163 s of CPU per simulated microsecond with the extracted core, the
+integrator bench 413 to 497, and 334 CPU minutes in all. The whole of
+``.ci/run`` took 3175 s (52.9 minutes) of wall time on the 8-core design
+machine, against the 30-minute aim: 2870 s for the rows, 257 s for the
+three planted faults of the macro, which run after the rows and are led by
+the model bench's repeat, and the rest for the views, the tests and the
+main OTA's own sign-off. The machine ran slower than earlier the same day:
+the step bench at tt, on the same circuit, took 712 s of analysis here
+against 440 s in the sign-off run of commit d299d3e, when the whole of
+``.ci/run`` took 1955 s without the model, the sequencer's benches, the
+flow and two of the faults.
 
 15. Open items
 ==============
@@ -1029,10 +1077,11 @@ and CI prints that list.
   against 80 %, after the attempts recorded in the design notes (Precharge
   within p1pc). The class-AB output stage slews on the 6 to 10 uA that the
   folded cascode gives its gate nodes.
-- CI wall time: CI_TIME against the 30-minute aim. The locked rows need
-  about CPU_MIN CPU minutes of whole-circuit transients at 84 to 104 s of
-  CPU per simulated microsecond, and the model's planted fault repeats the
-  model bench after the rows. A longer maximum step, trtol=14, gear
+- CI wall time: 52.9 minutes in the sign-off run of section 5 against the
+  30-minute aim. The rows need 334 CPU minutes of whole-circuit transients
+  at that run's 112 to 163 s of CPU per simulated microsecond (about
+  220 minutes at the 84 to 104 s of earlier runs), and the model's planted
+  fault repeats the model bench after the rows. A longer maximum step, trtol=14, gear
   integration and device bypass were run and dropped (design notes, Faster
   integration tried and dropped).
 - CMFB capacitors in common centroid: drawn and dropped, because the

@@ -171,6 +171,8 @@ the datasheet.
        extracted core is simulated with its fingers merged, which brought
        its cost from 33 % to 3 % over the schematic core.
      - run times of the sign-off run in the datasheet; CI wall time
+       (52.9 minutes with the model, the sequencer's benches, the flow and
+       four planted faults, listed in signoff/pending)
    * - V4
      - The precharge figure was judged against the follower's own final
        value, which hid its gain error.

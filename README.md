@@ -42,48 +42,48 @@ signoff/main_ota.toml passed DRC, LVS, pex and its row, loop_margin
 precharge (signoff/pending). The datasheet, doc/datasheet.rst, gives the
 figures behind each row.
 
-| Row | Limit | Unit | tt | ss_cold | ff_hot | mismatch |
-|---|---|---|---|---|---|---|
-| Passband gain, untrimmed | >= 11.7 and <= 12.3 | dB | 12.03 | 12.04 | 12.01 |  |
-| Passband gain under mismatch, untrimmed | >= 11.7 and <= 12.3 | dB |  |  |  | 12.02 to 12.03 |
-| Cutoff frequency (-3 dB), OTA core extracted | >= 0.97 and <= 1.03 | MHz | 0.9974 | 0.9989 | 0.9996 |  |
-| HD3, fs/64 tone at 800 mVppd output | <= -60 | dBc | -73.69 | -74.16 | -77.89 |  |
-| Input-referred noise to 10 MHz, estimate from .noise | <= 200 | uVrms | 123.6 | 120.8 | 129 |  |
-| Active power | <= 4 | mW | 2.492 |  |  |  |
-| Output error 3 us after power-down release | <= 1 | % | 0.006918 | 0.005595 | 0.006223 |  |
-| Model cutoff against transistors | <= 2 | % |  |  |  |  |
-| Rejection of a 4.06 MHz tone against the passband, typical | >= 20 | dB | 23.39 |  |  |  |
-| Rejection of a 4.06 MHz tone against the passband | >= 20 | dB | 23.39 | 23.37 | 23.34 |  |
-| Main OTA loop phase margin, worst phase network | >= 60 | deg | 67.7 | 67.82 | 65.63 |  |
-| Main OTA common-mode loop phase margin, worst phase network | >= 45 | deg | 92.44 | 92.88 | 91.91 |  |
-| Auxiliary follower phase margin, worst load | >= 45 | deg | 63.78 | 64.4 | 66.37 |  |
-| Bias start-up to 1% of final current | <= 700 | ns | 239.1 | 331.9 | 203.2 |  |
-| Sequencer self-checking bench failures | <= 0 |  |  |  |  |  |
-| Sequencer outputs unknown after reset | <= 0 |  |  |  |  |  |
-| Sequencer setup slack, worst of slow and fast | >= 0 | ns |  |  |  |  |
-| Sequencer hold slack, worst of slow and fast | >= 0 | ns |  |  |  |  |
-| Sequencer routing violations | <= 0 |  |  |  |  |  |
-| Two-tone IM3 at the band edge, model | <= -66 (stretch) | dBc |  |  |  |  |
-| Power-down current, bench clock running | <= 2 (stretch) | uA |  |  | 0.6886 |  |
-| Switch on-resistance over vcm +-0.25 V and the input range | <= 600 | ohm | 334.1 | 337.6 | 335.1 |  |
-| Switch on-resistance at 125 C over vcm +-0.25 V and the input range | <= 600 | ohm | 425.9 | 527.8 | 335.1 |  |
-| Clock ungated after pd falls, supply ramped with pd held | >= 17.5 and <= 18.5 | cycles | 18.03 | 18.04 | 18.02 |  |
-| Integrators released after pd falls, supply ramped with pd held | >= 19.5 and <= 20.5 | cycles | 20.02 | 20.03 | 20.02 |  |
-| ready held low through the supply ramp | <= 0.2 | V | 0.08086 | 0.1058 | 0.05258 |  |
-| Frozen networks: operating point against a transient from it | <= 10 | mV | 9.6e-05 | 0.000583 | 4.4e-05 |  |
-| Noise networks: operating point against a transient from it | <= 10 | mV | 0 | 0.004359 | 0.000321 |  |
-| Main OTA input pair tail voltage | >= 0.15 | V | 0.2961 | 0.1644 | 0.4382 |  |
-| Main OTA GBW into its heaviest p1 load | >= 80 | MHz | 97.1 | 108.6 | 82.79 |  |
-| Main OTA DC gain at the ends of the output swing | >= 50 | dB | 77.6 | 73.36 | 76.27 |  |
-| Follower gain error over vcm +-0.25 V | <= 1 | % | 0.04676 | 0.02827 | 0.4195 |  |
-| Follower offset at vcm | <= 3 | mV | 0.4979 | 1.142 | 0.132 |  |
-| Follower precharge of its p1 load within p1pc | >= 80 | % | 68.72 | 90.78 | 56.2 |  |
-| Share of each integrator's net charge delivered in p2a | >= 50 | % | 91.33 | 107 | 84.51 |  |
-| Sampled value against its settled value in p1, 45 % and 55 % duty | <= 0.1 | % | 0.08833 | 0.08198 | 0.04677 |  |
-| Charge transfer against its settled value in p2, 45 % and 55 % duty | <= 0.1 | % | 0.02139 | 0.0997 | 0.02724 |  |
-| p1m after the precharge at 45 % clock duty | >= 13 | ns | 17.73 | 15.68 | 18.45 |  |
-| Non-overlap from p1 to p2 | >= 0.5 | ns | 1.186 | 1.826 | 0.8978 |  |
-| Non-overlap from p2 to p1 | >= 0.5 | ns | 1.288 | 1.979 | 0.9736 |  |
+| Row | Limit | Unit | tt | ss_cold | ff_hot | mismatch | Source |
+|---|---|---|---|---|---|---|---|
+| Passband gain, untrimmed | >= 11.7 and <= 12.3 | dB | 12.03 | 12.04 | 12.01 |  | transistors, OTA core extracted |
+| Passband gain under mismatch, untrimmed | >= 11.7 and <= 12.3 | dB |  |  |  | 12.02 to 12.03 | transistors, OTA core extracted |
+| Cutoff frequency (-3 dB), OTA core extracted | >= 0.97 and <= 1.03 | MHz | 0.9974 | 0.9989 | 0.9996 |  | transistors, OTA core extracted |
+| HD3, fs/64 tone at 800 mVppd output | <= -60 | dBc | -73.69 | -74.16 | -77.89 |  | transistors, OTA core extracted |
+| Input-referred noise to 10 MHz, estimate from .noise | <= 200 | uVrms | 123.6 | 120.8 | 129 |  | transistors, OTA core extracted |
+| Active power | <= 4 | mW | 2.492 |  |  |  | transistors, OTA core extracted |
+| Output error 3 us after power-down release | <= 1 | % | 0.006918 | 0.005595 | 0.006223 |  | transistors, OTA core extracted |
+| Model cutoff against transistors | <= 2 | % | 0.3541 |  |  |  | model against transistors |
+| Rejection of a 4.06 MHz tone against the passband, typical | >= 20 | dB | 23.39 |  |  |  | transistors, OTA core extracted |
+| Rejection of a 4.06 MHz tone against the passband | >= 20 | dB | 23.39 | 23.37 | 23.34 |  | transistors, OTA core extracted |
+| Main OTA loop phase margin, worst phase network | >= 60 | deg | 67.7 | 67.82 | 65.63 |  | transistors, OTA core extracted |
+| Main OTA common-mode loop phase margin, worst phase network | >= 45 | deg | 92.44 | 92.88 | 91.91 |  | transistors, OTA core extracted |
+| Auxiliary follower phase margin, worst load | >= 45 | deg | 63.78 | 64.4 | 66.37 |  | transistors, OTA core extracted |
+| Bias start-up to 1% of final current | <= 700 | ns | 239.1 | 331.9 | 203.2 |  | transistors, OTA core extracted |
+| Sequencer self-checking bench failures | <= 0 |  | 0 |  |  |  | logic simulation |
+| Sequencer outputs unknown after reset | <= 0 |  | 0 |  |  |  | logic simulation |
+| Sequencer setup slack, worst of slow and fast | >= 0 | ns | 7.592 |  |  |  | routed sequencer |
+| Sequencer hold slack, worst of slow and fast | >= 0 | ns | 0.167 |  |  |  | routed sequencer |
+| Sequencer routing violations | <= 0 |  | 0 |  |  |  | routed sequencer |
+| Two-tone IM3 at the band edge, model | <= -66 (stretch) | dBc | -101 |  |  |  | model |
+| Power-down current, bench clock running | <= 2 (stretch) | uA |  |  | 0.6886 |  | transistors, OTA core extracted |
+| Share of each integrator's net charge delivered in p2a | >= 50 | % | 91.33 | 107 | 84.51 |  | transistors, OTA core extracted |
+| Sampled value against its settled value in p1, 45 % and 55 % duty | <= 0.1 | % | 0.08833 | 0.08198 | 0.04677 |  | transistors, OTA core extracted |
+| Charge transfer against its settled value in p2, 45 % and 55 % duty | <= 0.1 | % | 0.02139 | 0.0997 | 0.02724 |  | transistors, OTA core extracted |
+| Switch on-resistance over vcm +-0.25 V and the input range | <= 600 | ohm | 334.1 | 337.6 | 335.1 |  | transistors, schematic |
+| Switch on-resistance at 125 C over vcm +-0.25 V and the input range | <= 600 | ohm | 425.9 | 527.8 | 335.1 |  | transistors, schematic |
+| Clock ungated after pd falls, supply ramped with pd held | >= 17.5 and <= 18.5 | cycles | 18.03 | 18.04 | 18.02 |  | transistors, kit cells |
+| Integrators released after pd falls, supply ramped with pd held | >= 19.5 and <= 20.5 | cycles | 20.02 | 20.03 | 20.02 |  | transistors, kit cells |
+| ready held low through the supply ramp | <= 0.2 | V | 0.08086 | 0.1058 | 0.05258 |  | transistors, kit cells |
+| Frozen networks: operating point against a transient from it | <= 10 | mV | 9.6e-05 | 0.000583 | 4.4e-05 |  | transistors, OTA core extracted |
+| Noise networks: operating point against a transient from it | <= 10 | mV | 0 | 0.004359 | 0.000321 |  | transistors, OTA core extracted |
+| Main OTA input pair tail voltage | >= 0.15 | V | 0.2961 | 0.1644 | 0.4382 |  | transistors, OTA core extracted |
+| Main OTA GBW into its heaviest p1 load | >= 80 | MHz | 97.1 | 108.6 | 82.79 |  | transistors, OTA core extracted |
+| Main OTA DC gain at the ends of the output swing | >= 50 | dB | 77.6 | 73.36 | 76.27 |  | transistors, OTA core extracted |
+| Follower gain error over vcm +-0.25 V | <= 1 | % | 0.04676 | 0.02827 | 0.4195 |  | transistors, schematic |
+| Follower offset at vcm | <= 3 | mV | 0.4979 | 1.142 | 0.132 |  | transistors, schematic |
+| Follower precharge of its p1 load within p1pc | >= 80 | % | 68.72 | 90.78 | 56.2 |  | transistors, schematic |
+| p1m after the precharge at 45 % clock duty | >= 13 | ns | 17.73 | 15.68 | 18.45 |  | transistors, schematic |
+| Non-overlap from p1 to p2 | >= 0.5 | ns | 1.186 | 1.826 | 0.8978 |  | transistors, schematic |
+| Non-overlap from p2 to p1 | >= 0.5 | ns | 1.288 | 1.979 | 0.9736 |  | transistors, schematic |
 
 Figures at every corner, the crossings, the power-down breakdown and the
 assist-off comparison are in doc/datasheet.rst; the rows still open are in
