@@ -109,7 +109,7 @@ at the two integrator outputs.
 
 The phases below were measured by the clock_gen bench at 45 % clock duty
 with estimated switch and wire loads (schematic), in the sign-off run of
-commit d299d3e.
+commit d7a1ebe.
 
 =========================  ======  =======  ======
 Figure                     tt      ss_cold  ff_hot
