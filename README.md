@@ -39,7 +39,8 @@ its own bench, the sequencer is checked in Icarus and routed by the stock
 OpenROAD flow, and all four planted faults were caught. In the same run
 signoff/main_ota.toml passed DRC, LVS, pex and its row, loop_margin
 (SIGNOFF PASS). The only row of the macro that misses is the follower
-precharge (signoff/pending). The datasheet, doc/datasheet.rst, gives the
+precharge, and the run took 52.9 minutes against CI's 30-minute aim; both
+are listed in signoff/pending. The datasheet, doc/datasheet.rst, gives the
 figures behind each row.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | mismatch | Source |
