@@ -576,7 +576,7 @@ The planted circuit fault puts CQ's top-plate switches on p1pc instead of
 p1e (tests/faults/cq_top_plate_phase.patch). The transistors' cutoff then
 moves to 1.336 MHz while the model, which reads only capacitors and OTA
 figures, stays at 1.004 MHz, and the model row fails with an error of
-24.8 % (model bench on a patched copy at tt).
+24.8 % (the fault's run in the sign-off run of section 5).
 
 7. Sequencer
 ============
@@ -605,7 +605,8 @@ power-down and reach 0.2 to 0.6 V differential 3 us after release with
 state on every net and fails on any unknown output after pd has reset the
 sequencer. The planted logic fault (the released flop on a synchronous
 reset, tests/faults/sequencer_released_sync_reset.patch) leaves ready
-unknown after reset and fails the reset test.
+unknown after reset, and the reset test counted 123 unknown outputs in the
+fault's run of the same sign-off run.
 
 flow/sequencer_flow.py runs the stock OpenROAD flow of the design machine
 on the sequencer for sky130hd, with the slow and fast corners of the kit's
