@@ -564,9 +564,11 @@ Gain, transistors / model (dB)  12.016 / 12.021
 IM3 at the band edge (dBc)      -100.97
 ==============================  ========
 
-Both cutoffs read about 0.3 % above the design's 1.0008 MHz because the
-record stops 29 samples after release, and the ideal ratios read
-1.0044 MHz on the same record. The model's IM3 covers the main OTA's cubic
+Both cutoffs come from a record that stops 29 samples after release, on
+which the ideal ratios read 1.0044 MHz against the design's 1.0008 MHz.
+On that record the model reads 0.03 % under the ideal ratios and the
+transistors 0.38 % under them, in line with the transistors' 0.9974 MHz on
+the step bench's longer record. The model's IM3 covers the main OTA's cubic
 term alone. The transistors' HD3 at 800 mVppd (section 5) is some 27 dB
 higher, so the switches, the followers and the precharge, which the model
 leaves out, set the macro's distortion, and the IM3 row on the model is a
