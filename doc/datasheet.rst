@@ -546,23 +546,25 @@ two. The bench also drives the model with two tones of 0.996 and
 1.035 MHz (51 and 53 cycles in 1024 samples), each 400 mVppd at the
 output, and prints the larger third-order product.
 
-The figures below come from the model bench at tt in the sign-off run
-named in section 5 (main OTA core extracted).
+The figures below come from the model bench: at tt in the sign-off run
+named in section 5, where its row is judged, and at ss_cold and ff_hot by
+``signoff sim`` at commit 048504f, which has the same circuits (main OTA
+core extracted in both).
 
-==============================  ========
-Figure                          tt
-==============================  ========
-A0 (dB)                         79.02
-GBW into the p1 load (MHz)      97.07
-a3 (1/V^2)                      0.346
-MIM unit (fF)                   53.05
-p1m / p2 widths (ns)            20.31 / 23.94
-Cutoff, transistors (MHz)       1.0006
-Cutoff, model (MHz)             1.0041
-Cutoff error (%)                0.354
-Gain, transistors / model (dB)  12.016 / 12.021
-IM3 at the band edge (dBc)      -100.97
-==============================  ========
+==============================  =============  =============  =============
+Figure                          tt             ss_cold        ff_hot
+==============================  =============  =============  =============
+A0 (dB)                         79.02          75.60          77.60
+GBW into the p1 load (MHz)      97.07          108.58         82.78
+a3 (1/V^2)                      0.346          0.566          0.324
+MIM unit (fF)                   53.05          61.35          45.48
+p1m / p2 widths (ns)            20.31 / 23.94  18.14 / 23.63  21.05 / 24.21
+Cutoff, transistors (MHz)       1.0006         1.0005         1.0017
+Cutoff, model (MHz)             1.0041         1.0041         1.0038
+Cutoff error (%)                0.354          0.357          0.203
+Gain, transistors / model (dB)  12.016/12.021  12.029/12.018  12.001/12.020
+IM3 at the band edge (dBc)      -100.97        -93.92         -99.98
+==============================  =============  =============  =============
 
 Both cutoffs come from a record that stops 29 samples after release, on
 which the ideal ratios read 1.0044 MHz against the design's 1.0008 MHz.
