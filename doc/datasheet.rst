@@ -514,9 +514,9 @@ current, are met.
 model/dalquad.sv is a real-number SystemVerilog model of the macro with
 the macro's ports (inp, inn, vcm, outp and outn as real values in volts).
 It contains the sequencer's RTL, so power-down, the wake-up count and
-ready are those of the logic. Both integrators move at the falling edge of
-the gated clock (the end of p2) and the next stage samples them at its
-rising edge (p1). For each integrator the charge on the summing node s is
+ready are those of the logic. Both integrators take their p2 charge at the
+falling edge of the gated clock (the start of p2), settled as far as p2's
+width allows, and the next stage samples them at its rising edge (p1). For each integrator the charge on the summing node s is
 kept from the end of p1 to the end of p2, while the branch capacitors Cb
 bring in the voltages v that they sampled::
 
