@@ -17,13 +17,23 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from measure.filter import response, sampled  # noqa: E402
 from measure.tests.synthetic import biquad_samples  # noqa: E402
-from measure.waveform import MeasureError, crossings, printed_figures, read  # noqa: E402
+from measure.integrator import release_time as integrator_release  # noqa: E402
+from measure.waveform import MeasureError, printed_figures, read  # noqa: E402
 from model.bench import STEP_SAMPLES  # noqa: E402
 from model.figures import released_step  # noqa: E402
 
 DESIGN = (20 / 30, 5 / 30, 14 / 30, 13 / 30)
 # the first cycles after release, where the output steps are largest
 ASSIST_WINDOW_S = 150e-9
+
+
+def finish(figure, axes, xlabel, ylabel, path, legend_loc="best"):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(alpha=0.3)
+    axes.legend(loc=legend_loc)
+    figure.tight_layout()
+    figure.savefig(path)
 
 
 def step_plots(folder, out):
@@ -36,12 +46,7 @@ def step_plots(folder, out):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     axes.step((edges[first - 8:] - edges[first]) * 1e6, output[first - 8:] * 1e3, where="post", label="transistors, tt")
     axes.step((edges[first - 8:] - edges[first]) * 1e6, ideal * 1e3, where="post", linestyle="--", label="ideal ratios")
-    axes.set_xlabel("time after the input step (us)")
-    axes.set_ylabel("output (mV differential)")
-    axes.grid(alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(out / "step_tt.png")
+    finish(figure, axes, "time after the input step (us)", "output (mV differential)", out / "step_tt.png")
 
 
 def model_response_plot(folder, out):
@@ -80,12 +85,7 @@ def wakeup_plot(folder, out):
     axes.step(edges * 1e6, output * 1e3, where="post", label="output")
     axes.plot(wave["time"] * 1e6, wave["v(pd)"] * 100, label="pd (x100)")
     axes.plot(wave["time"] * 1e6, wave["v(ready)"] * 100, label="ready (x100)")
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("mV differential")
-    axes.grid(alpha=0.3)
-    axes.legend(loc="center right")
-    figure.tight_layout()
-    figure.savefig(out / "wakeup_tt.png")
+    finish(figure, axes, "time (us)", "mV differential", out / "wakeup_tt.png", legend_loc="center right")
 
 
 def assist_plot(assisted, unassisted, out):
@@ -94,18 +94,11 @@ def assist_plot(assisted, unassisted, out):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for folder, label, style in ((assisted, "assisted", "-"), (unassisted, "assist off", "--")):
         wave = read(folder / "integrator.txt", names)
-        release = crossings(wave["time"], wave["v(reset)"], np.ptp(wave["v(reset)"]) / 2, rising=False)
-        if release.size != 1:
-            raise MeasureError(f"{folder}: reset falls {release.size} times")
-        window = (wave["time"] >= release[0]) & (wave["time"] <= release[0] + ASSIST_WINDOW_S)
+        release = integrator_release(wave)
+        window = (wave["time"] >= release) & (wave["time"] <= release + ASSIST_WINDOW_S)
         summing = wave["v(xshort.xfilter.x1p)"] - wave["v(xshort.xfilter.x1n)"]
-        axes.plot((wave["time"][window] - release[0]) * 1e9, summing[window] * 1e3, style, label=label)
-    axes.set_xlabel("time after release (ns)")
-    axes.set_ylabel("summing node 1 (mV differential)")
-    axes.grid(alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(out / "assist_off_ss_cold.png")
+        axes.plot((wave["time"][window] - release) * 1e9, summing[window] * 1e3, style, label=label)
+    finish(figure, axes, "time after release (ns)", "summing node 1 (mV differential)", out / "assist_off_ss_cold.png")
 
 
 def hd3_plot(folder, out):
@@ -120,12 +113,7 @@ def hd3_plot(folder, out):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     axes.plot([point[0] for point in points], [point[1] for point in points], "o-", label="transistors, tt")
     axes.axhline(-60, color="grey", linestyle=":", label="limit at 800 mVppd")
-    axes.set_xlabel("output amplitude (mVppd differential)")
-    axes.set_ylabel("HD3 (dBc)")
-    axes.grid(alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(out / "hd3_amplitude_tt.png")
+    finish(figure, axes, "output amplitude (mVppd differential)", "HD3 (dBc)", out / "hd3_amplitude_tt.png")
 
 
 def main():
