@@ -75,8 +75,9 @@ def phase_width(wave, name, start):
 
 
 def released_step(wave):
-    """Output samples, the held input seen as a step at release, the release time and the clock
-    period, from a record in which the integrators leave reset into a constant input."""
+    """Output samples, the held input seen as a step at release, a mask of the samples after
+    release and the clock period, from a record in which the integrators leave reset into a
+    constant input."""
     release = release_time(wave)
     check_clock_runs(wave, release)
     period = clock_period(wave)
