@@ -497,8 +497,9 @@ The CMFB capacitors were redrawn with each one split into two equal units
 (4.9 um and 3.49 um squares), the p and n units of each pair on the
 diagonals of two cross-quads, with trunks of equal length on both sides.
 The core passed DRC, LVS and pex (42.40 x 113.29 um) and the loop margins
-moved by less than 0.3 degrees, but the integrator bench at tt read
-settle_p1 of 0.127 % against 0.088 % with the mirrored plates, and
+moved by less than 0.3 degrees, but the integrator bench at tt (signoff
+sim, one run, redrawn core extracted, the rest schematic) read settle_p1 of
+0.127 % against 0.088 % with the mirrored plates, and
 0.127 to 0.199 % over five orders of the CMFB's metal-2 lines. The worst
 value falls in the second cycle of the 45 % duty copy, where the output is
 31 mV and a near-constant 20 to 40 uV between CQ's held charge and the
