@@ -76,7 +76,7 @@ flow:
 # ---------------------------------------------------------------------------
 
 SWEEP_JOBS       ?= 4
-CROSSING_BENCHES ?= tgate clock_gen main_ota aux_ota aux_ota_step startup integrator step
+CROSSING_BENCHES ?= tgate clock_gen main_ota aux_ota aux_ota_step startup integrator step distortion
 ASSIST_BENCHES   ?= integrator distortion
 ASSIST_CORNER    ?= ss_cold
 ASSIST_COPY      := build/sweeps/assist_off/project

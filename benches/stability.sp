@@ -3,6 +3,7 @@
 .include ../circuits/main_ota.sp
 .include ../circuits/aux_ota.sp
 .include ../circuits/tgate.sp
+.include ../circuits/reset_switch.sp
 .include ../circuits/capacitors.sp
 .include adc_load.sp
 
@@ -61,8 +62,8 @@ xsan1    an     outn   p2a    p2ab   vdd vss tgate
 xsan2    an     outn   p2a    p2ab   vdd vss tgate
 
 * reset
-xrip     xp     outp   rst    rstb   vdd vss tgate
-xrin     xn     outn   rst    rstb   vdd vss tgate
+xrip     xp     outp   rst    rstb   vcm    vdd vss reset_switch
+xrin     xn     outn   rst    rstb   vcm    vdd vss reset_switch
 xrop     outp   vcm    rst    rstb   vdd vss tgate
 xron     outn   vcm    rst    rstb   vdd vss tgate
 

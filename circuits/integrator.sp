@@ -3,6 +3,7 @@
 * ==========================================================================
 
 .include tgate.sp
+.include reset_switch.sp
 .include capacitors.sp
 .include main_ota.sp
 .include aux_ota.sp
@@ -48,8 +49,8 @@ xsan2  an outn p2a p2ab vdd vss tgate
 * --------------------------------------------------------------------------
 * Reset
 * --------------------------------------------------------------------------
-xrip   xp outp rst rstb vdd vss tgate
-xrin   xn outn rst rstb vdd vss tgate
+xrip   xp outp rst rstb vcm vdd vss reset_switch
+xrin   xn outn rst rstb vcm vdd vss reset_switch
 xrop   outp vcm rst rstb vdd vss tgate
 xron   outn vcm rst rstb vdd vss tgate
 

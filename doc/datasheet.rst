@@ -1013,6 +1013,10 @@ ss_cold     ss       1.62 V  -40 C   high     0.81 V  0.60 V
 ff_hot      ff       1.98 V  125 C   low      0.99 V  1.10 V
 ==========  =======  ======  ======  =======  ======  =======
 
+Row hd3_low_supply_hot runs the distortion bench at ff_hot with the supply
+at 1.62 V and vcm at 0.81 V, the corner where the switches leak most and
+the main OTA's cascodes have the least headroom.
+
 Each bench is a plain ngspice deck in benches/. The whole-circuit benches
 (step, distortion, function, wakeup) run the macro with the sequencer as kit
 cells at transistor level, drive it through 100 ohm per input and on vcm,

@@ -105,6 +105,32 @@ where the native device loses drive with temperature. Its width went from
 6 to 7 um, which gives 528 ohm there, and row tgate_ron_hot keeps the case
 at 125 C on every corner.
 
+2.5 Reset switches leaking across Cint
+--------------------------------------
+
+At ff, 125 C and 1.62 V (vcm 0.81 V, low passives) the distortion bench
+read HD3 of -53.7 dBc against -60 dBc with the main OTA core extracted
+(``signoff sim`` of the distortion bench at ff_hot with vdd 1.62 V and vcm
+0.81 V, commit 894fd94), and -53.3 dBc with the core on its schematic. Each
+integrator reset switch, across Cint, was one transmission gate with the
+native device of 2.1. Off, that device leaks 12 nA at this corner when its
+output side is 0.2 V under vcm, 0.75 nA at 0.1 V under and 0.14 nA above
+vcm, and the OTA integrates that current on Cint in every phase. With the
+reset switches built as the LVT pair alone the schematic core read
+-65.6 dBc, and with the native device taken out of every switch
+-59.4 dBc, so the other switches keep theirs. The LVT pair alone also
+raised settle_p2 at ss_cold on the schematic core from 0.106 to 0.116 %.
+Each reset switch is now two gates in series whose middle node is held at
+vcm while the reset is off (circuits/reset_switch.sp), which keeps the
+capacitance that the summing node and the output saw and sends the leakage
+into vcm. With it the integrator bench on the extracted core reads
+settle_p1 0.083 % and settle_p2 0.022 % at tt, and 0.082 and 0.099 % at
+ss_cold, against 0.088, 0.021, 0.082 and 0.0997 % before. The distortion
+bench at ff, 125 C and 1.62 V then reads -59.92 dBc, 0.08 dB short of the
+row, and the main OTA's cascode headroom (4.10) sets the rest: on the
+schematic core with the LVT-pair reset switches HD3 read -65.6 dBc with the
+present pmid and -80.8 dBc with pmid raised by a 4/1 device.
+
 3. Sequencer
 ============
 
@@ -241,6 +267,35 @@ merged back into one multi-finger instance after extraction
 (scripts/merge_fingers.py), which keeps every parasitic capacitor and took
 474 s. signoff's pex check holds the merged netlist against the schematic
 and Magic's capacitance.
+
+4.10 Cascodes out of saturation at ff, 125 C and 1.62 V
+------------------------------------------------------
+
+At ff, 125 C and 1.62 V the 1.5/1 triode device puts pmid 0.51 V under
+vdd, 0.27 V more than the folding sources need, and leaves each PMOS
+cascode 0.13 V of drain-source voltage against its 0.21 V saturation
+voltage with the output at 1.00 V. On the main_ota bench at that corner the
+gain falls from 74.8 dB to 66.1 dB with the outputs at vcm +-0.2 V
+(extracted core), and in the whole circuit the summing-node error at the
+end of p2 has a cubic part of 1.58 mV at the 380 mV peak output (schematic
+core). Raising pmid alone left HD3 there at -53.8 dBc (3/1 and 4/1 devices,
+and 4/1 with 50 um cascodes), because the reset switches set it (2.5).
+
+Three changes that keep the cascodes saturated were run, each with pmid
+raised by a 3/1 device (0.37 V under vdd at ff, 125 C, 1.62 V and 0.29 V
+at ss_cold, leaving the cascodes 0.25 V against 0.18 V). The sources'
+output conductance rises at the lower drain voltage (12 to 21 uS at ff_hot)
+and takes signal current from the cascodes, so the 3/1 device alone cost
+1.3 % of GBW, which the main OTA's bench at ff_hot with high passives
+cannot spare. With the tail at 300 uA and the sources at 200 uA (same
+current density) GBW rose 3.6 % over the present core, HD3 at ff, 125 C
+and 1.62 V read -77.3 dBc with the reset switches as the LVT pair alone,
+and the core passed DRC, LVS and pex, but the integrator bench read
+settle_p1 0.111 % at tt and settle_p2 0.115 % at ss_cold. With 290 and
+195 uA it read 0.111 and 0.111 %, and with the old currents 0.101 and
+0.103 % (extracted cores, reset switches of 2.5). None was kept. The
+headroom stays an open item in signoff/pending, and so does the HD3 row at
+that corner, 0.08 dB short with the reset switches of 2.5.
 
 5. Followers
 ============

@@ -9,7 +9,7 @@ Dalquad design review table
 The plan was reviewed before design work by reviewers who had no part in it
 (findings R1 to R13), and a second reading of the plan and the
 specification gave three more cases (S1 to S3). The first whole circuit was
-then reviewed in the same way (findings V1 to V7). The table below gives each
+then reviewed in the same way (findings V1 to V8). The table below gives each
 failing case, its severity, the fix taken and the test or run that covers
 it. A run named here is a bench of signoff/dalquad.toml; its figures are in
 the datasheet.
@@ -203,3 +203,10 @@ the datasheet.
        generator's PMOS are 0.18 um long.
      - wakeup bench (powerdown stretch row at ff_hot); make powerdown,
        recorded in the datasheet
+   * - V8
+     - HD3 -53.7 dBc at ff, 125 C, 1.62 V: the off reset switches' native
+       devices leaked across Cint.
+     - major
+     - Reset switches as two gates with a vcm-held middle node; cascode
+       headroom left open.
+     - distortion bench (hd3_low_supply_hot)
