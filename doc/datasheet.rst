@@ -127,7 +127,10 @@ p2a (ns)                   1.61    2.12     1.44
 --------------------------
 
 While pd is high the bias is off, the clock is stopped ahead of every flop,
-the integrators are held in reset and ready is low. When pd falls the bias
+the integrators are held in reset and ready is low. Each integrator's reset
+switch shorts Cint through two transmission gates in series, whose middle
+node is held at vcm while the reset is off, so that the gate on the
+summing-node side has no signal across it. When pd falls the bias
 starts, the sequencer ungates the clock 18 cycles later (0.9 us) and
 releases the integrators and raises ready 2 cycles after that (1.0 us).
 The table below gives the sequencer's outputs by rising clk edges after pd
@@ -150,15 +153,16 @@ row in the characteristics).
 ==================
 
 Worst value of each row at each corner in the sign-off run of commit
-d7a1ebe on 2026-12-24 (``.ci/run`` on a clean clone, SIGNOFF OPEN; table
+4fe83d5 on 2026-12-24 (``.ci/run`` on a clean clone, SIGNOFF OPEN; table
 written by scripts/results_table.py from that run's values.csv). The last
 column gives the source of each row. Every bench that holds the main OTA
 simulates its drawn core as Magic extracted it (capacitance only, fingers
 merged), and the bias, switches, followers, clock generator and sequencer
 (as kit cells) are on their schematics. The model's rows come from the
 model bench, the sequencer's from Icarus and the flow's from the routed
-sequencer. The follower precharge is the one row not met, and is listed in
-signoff/pending. The two stretch rows, IM3 on the model and the power-down
+sequencer. Two rows are not met, and are listed in signoff/pending: the
+follower precharge, and HD3 at ff, 125 C and 1.62 V (hd3_low_supply_hot,
+the ff_hot column), which fails at -59.92 dBc against -60 dBc. The two stretch rows, IM3 on the model and the power-down
 current, are met.
 
 .. list-table::
@@ -192,30 +196,30 @@ current, are met.
      - >= 0.97 and <= 1.03
      - MHz
      - 0.9974
-     - 0.9989
+     - 0.9988
      - 0.9996
      -  
      - transistors, OTA core extracted
    * - HD3, fs/64 tone at 800 mVppd output
      - <= -60
      - dBc
-     - -73.69
-     - -74.16
-     - -77.89
+     - -73.71
+     - -73.74
+     - -81.05
      -  
      - transistors, OTA core extracted
    * - Input-referred noise to 10 MHz, estimate from .noise
      - <= 200
      - uVrms
      - 123.6
-     - 120.8
+     - 120.9
      - 129
      -  
      - transistors, OTA core extracted
    * - Active power
      - <= 4
      - mW
-     - 2.492
+     - 2.493
      -  
      -  
      -  
@@ -223,15 +227,15 @@ current, are met.
    * - Output error 3 us after power-down release
      - <= 1
      - %
-     - 0.006918
-     - 0.005595
-     - 0.006223
+     - 0.00609
+     - 0.004306
+     - 0.002358
      -  
      - transistors, OTA core extracted
    * - Model cutoff against transistors
      - <= 2
      - %
-     - 0.3541
+     - 0.3658
      -  
      -  
      -  
@@ -249,7 +253,7 @@ current, are met.
      - dB
      - 23.39
      - 23.37
-     - 23.34
+     - 23.35
      -  
      - transistors, OTA core extracted
    * - Main OTA loop phase margin, worst phase network
@@ -327,7 +331,7 @@ current, are met.
    * - Two-tone IM3 at the band edge, model
      - <= -66 (stretch)
      - dBc
-     - -101
+     - -100.4
      -  
      -  
      -  
@@ -337,31 +341,39 @@ current, are met.
      - uA
      -  
      -  
-     - 0.6886
+     - 0.688
      -  
      - transistors, OTA core extracted
    * - Share of each integrator's net charge delivered in p2a
      - >= 50
      - %
-     - 91.33
-     - 107
+     - 91.31
+     - 106.9
      - 84.51
      -  
      - transistors, OTA core extracted
    * - Sampled value against its settled value in p1, 45 % and 55 % duty
      - <= 0.1
      - %
-     - 0.08833
-     - 0.08198
-     - 0.04677
+     - 0.08276
+     - 0.0817
+     - 0.0347
      -  
      - transistors, OTA core extracted
    * - Charge transfer against its settled value in p2, 45 % and 55 % duty
      - <= 0.1
      - %
-     - 0.02139
-     - 0.0997
-     - 0.02724
+     - 0.02153
+     - 0.09866
+     - 0.025
+     -  
+     - transistors, OTA core extracted
+   * - HD3, fs/64 tone at 800 mVppd output, 1.62 V
+     - <= -60
+     - dBc
+     -  
+     -  
+     - -59.92
      -  
      - transistors, OTA core extracted
    * - Switch on-resistance over vcm +-0.25 V and the input range
@@ -407,7 +419,7 @@ current, are met.
    * - Frozen networks: operating point against a transient from it
      - <= 10
      - mV
-     - 9.6e-05
+     - 9.5e-05
      - 0.000583
      - 4.4e-05
      -  
@@ -416,8 +428,8 @@ current, are met.
      - <= 10
      - mV
      - 0
-     - 0.004359
-     - 0.000321
+     - 0.004372
+     - 1e-06
      -  
      - transistors, OTA core extracted
    * - Main OTA input pair tail voltage
@@ -548,7 +560,8 @@ output, and prints the larger third-order product.
 
 The figures below come from the model bench: at tt in the sign-off run
 named in section 5, where its row is judged, and at ss_cold and ff_hot by
-``signoff sim`` at commit 048504f, which has the same circuits (main OTA
+``signoff sim`` at commit 048504f, whose circuits differ from the present
+ones only in the integrator reset switches, one gate each then (main OTA
 core extracted in both).
 
 ==============================  =============  =============  =============
@@ -674,7 +687,8 @@ which LVS must catch.
 Current of each block with pd high and the bench clock running, at
 ff_hot, from ``make powerdown`` (sweeps/powerdown.py, which gives every
 block its own supply sense source; run of commit 217d012 on 2026-12-24,
-main OTA core extracted, every other block on its schematic). Currents are
+when each integrator reset switch was one gate, main OTA core extracted,
+every other block on its schematic). Currents are
 averages from 0.5 to 1.5 us, in uA, positive into a block from vdd and out
 of it into vss. The whole macro with the bench ADC's switches draws
 0.685 uA, within the 2 uA stretch row; the sequencer's and the clock
@@ -760,13 +774,20 @@ generator's leakage make 0.52 uA of it.
 =============
 
 ``make crossings`` (sweeps/crossings.py with sweeps/crossings.toml) runs
-each block's shortest bench and the whole-circuit step bench at ss, 125 C,
+each block's shortest bench and the whole-circuit step and distortion
+benches at ss, 125 C,
 1.62 V (ss_hot_1v62), ff, 125 C, 1.62 V (ff_hot_1v62), ss, -40 C, 1.62 V
 with low resistors and capacitors (ss_cold_low_rc), and ff, 125 C, 1.98 V
-with high ones (ff_hot_high_rc), by ``signoff sim`` with no mismatch. The
-table is the one that the run of commit 217d012 on 2026-12-24 wrote (main
-OTA core extracted, every other block on its schematic): each cell holds
-the worst figure of the row at that crossing and its verdict. The misses
+with high ones (ff_hot_high_rc), by ``signoff sim`` with no mismatch (main
+OTA core extracted, every other block on its schematic). Each cell holds
+the worst figure of the row at that crossing and its verdict. The two HD3
+rows come from the distortion bench at commit 4fe83d5, where
+hd3_low_supply_hot sets the supply to 1.62 V and vcm to 0.81 V at each
+crossing, and every other row from the run of commit 217d012 on 2026-12-24,
+when each integrator reset switch was one gate. hd3_low_supply_hot was not
+run at ff_hot_high_rc (ff, 125 C and 1.62 V with high passives there): its
+run was stopped to leave the machine to the sign-off run.
+HD3 is met at every crossing that was run. The misses
 are listed in signoff/pending and are not mended yet: the main OTA's GBW
 falls 0.8 % short at 125 C and 1.62 V on its bench, which feeds it an ideal
 10 uA; the follower's precharge misses as it does at tt and ff_hot; and the
@@ -903,6 +924,20 @@ longer phase at ff_hot with high passives. Gain and cutoff are met at every cros
      - 1.323 met
      - 1.979 met
      - 0.9736 met
+   * - hd3
+     - <= -60
+     - dBc
+     - -68.63 met
+     - -69.27 met
+     - -70.12 met
+     - -79.09 met
+   * - hd3_low_supply_hot
+     - <= -60
+     - dBc
+     - -68.63 met
+     - -69.27 met
+     - -70.12 met
+     - not run
 
 11. Assist disconnected
 =======================
@@ -910,7 +945,8 @@ longer phase at ff_hot with high passives. Gain and cutoff are met at every cros
 ``make assist-off`` runs the integrator and distortion benches at ss_cold
 on the project and on a copy patched by sweeps/assist_off.patch, whose
 assisting capacitors are never connected to the integrator outputs (run of
-commit 217d012 on 2026-12-24, main OTA core extracted). With the assist
+commit 217d012 on 2026-12-24, when each integrator reset switch was one
+gate, main OTA core extracted). With the assist
 off the shares fall to about 1 %, settle_p2 reads 0.0951 % against
 0.0997 % assisted, settle_p1 0.089 % against 0.082 %, and HD3 -74.59
 against -74.16 dBc. At ss_cold, with the present main OTA, the assist gains
@@ -963,8 +999,8 @@ does not carry the settling there.
 
 ``make hd3-amplitude`` runs the distortion bench at tt with the input
 amplitude swept, by ``signoff sim`` with no mismatch (run of commit
-1c8a7db on 2026-12-24, main OTA core extracted, every other block on its
-schematic). HD3 rises by about 2 dB for each dB of output, as a cubic term
+1c8a7db on 2026-12-24, when each integrator reset switch was one gate,
+main OTA core extracted, every other block on its schematic). HD3 rises by about 2 dB for each dB of output, as a cubic term
 does, and stays 10 dB inside the limit at 1000 mVppd.
 
 ======================  =======  =======  =======  =======
@@ -1035,46 +1071,45 @@ one thread a run; scripts/run_times.py):
 =============  ============  ==============  =================  ========
 Bench          Run           Simulated (us)  Analysis CPU (s)   s per us
 =============  ============  ==============  =================  ========
-step           ff_hot        4.7             661                141
-step           ss_cold       4.7             746                159
-step           tt            4.7             712                152
-step           tt_sample_1   4.7             767                163
-step           tt_sample_10  4.7             702                149
-step           tt_sample_2   4.7             717                153
-step           tt_sample_3   4.7             732                156
-step           tt_sample_4   4.7             706                150
-step           tt_sample_5   4.7             701                149
-step           tt_sample_6   4.7             644                137
-step           tt_sample_7   4.7             685                146
-step           tt_sample_8   4.7             692                147
-step           tt_sample_9   4.7             711                151
-distortion     ff_hot        9.5             1295               136
-distortion     ss_cold       9.5             1464               154
-distortion     tt            9.5             1423               150
-function       ff_hot        5.4             652                121
-function       ss_cold       5.4             758                140
-function       tt            5.4             760                141
-wakeup         ff_hot        6.5             796                122
-wakeup         ss_cold       6.5             981                151
-wakeup         tt            6.5             859                132
-integrator     ff_hot        1.15            475                413
-integrator     ss_cold       1.15            571                497
-integrator     tt            1.15            514                447
-model          tt            2.56            287                112
+step           ff_hot        4.7             845                180
+step           ss_cold       4.7             884                188
+step           tt            4.7             813                173
+step           tt_sample_1   4.7             854                182
+step           tt_sample_10  4.7             728                155
+step           tt_sample_2   4.7             819                174
+step           tt_sample_3   4.7             842                179
+step           tt_sample_4   4.7             826                176
+step           tt_sample_5   4.7             818                174
+step           tt_sample_6   4.7             767                163
+step           tt_sample_7   4.7             725                154
+step           tt_sample_8   4.7             679                144
+step           tt_sample_9   4.7             740                157
+distortion     ff_hot        9.5             1624               171
+distortion     ff_hot_vcm_0.81_vdd_1.62  9.5             1229               129
+distortion     ss_cold       9.5             1806               190
+distortion     tt            9.5             1624               171
+function       ff_hot        5.4             776                144
+function       ss_cold       5.4             989                183
+function       tt            5.4             1029               191
+wakeup         ff_hot        6.5             1115               172
+wakeup         ss_cold       6.5             1239               191
+wakeup         tt            6.5             1201               185
+integrator     ff_hot        1.15            554                482
+integrator     ss_cold       1.15            648                563
+integrator     tt            1.15            605                526
+model          tt            2.56            455                178
 =============  ============  ==============  =================  ========
 
 The whole-circuit runs, the model bench's transistor step among them, took
-112 to 163 s of CPU per simulated microsecond with the extracted core, the
-integrator bench 413 to 497, and 334 CPU minutes in all. The whole of
-``.ci/run`` took 3175 s (52.9 minutes) of wall time on the 8-core design
-machine, against the 30-minute aim: 2870 s for the rows, 257 s for the
-three planted faults of the macro, which run after the rows and are led by
-the model bench's repeat, and the rest for the views, the tests and the
-main OTA's own sign-off. The machine ran slower than earlier the same day:
-the step bench at tt, on the same circuit, took 712 s of analysis here
-against 440 s in the sign-off run of commit d299d3e, when the whole of
-``.ci/run`` took 1955 s without the model, the sequencer's benches, the
-flow and two of the faults.
+129 to 191 s of CPU per simulated microsecond with the extracted core, the
+integrator bench 482 to 563, and 421 CPU minutes in all, the distortion
+run of hd3_low_supply_hot included. The whole of ``.ci/run`` took 4371 s
+(72.9 minutes) of wall time on the 8-core design machine, against the
+30-minute aim. The machine also ran HD3 sweeps at the crossings for most of
+that time, and runs slower than earlier the same day: the step bench at tt
+took 440 s of analysis in the sign-off run of commit d299d3e, when the
+whole of ``.ci/run`` took 1955 s without the model, the sequencer's
+benches, the flow and two of the faults.
 
 15. Open items
 ==============
@@ -1086,10 +1121,20 @@ and CI prints that list.
   against 80 %, after the attempts recorded in the design notes (Precharge
   within p1pc). The class-AB output stage slews on the 6 to 10 uA that the
   folded cascode gives its gate nodes.
-- CI wall time: 52.9 minutes in the sign-off run of section 5 against the
-  30-minute aim. The rows need 334 CPU minutes of whole-circuit transients
-  at that run's 112 to 163 s of CPU per simulated microsecond (about
-  220 minutes at the 84 to 104 s of earlier runs), and the model's planted
+- HD3 at ff, 125 C and 1.62 V (row hd3_low_supply_hot): HD3 fails there
+  at -59.92 dBc against -60 dBc. The integrator reset switches no longer
+  leak across Cint, which was worth 6 dB, and the rest is the main OTA's
+  cascode headroom (next item).
+- Main OTA cascode headroom: at ff, 125 C and 1.62 V the PMOS cascodes
+  leave saturation at the top of the 800 mVppd swing, and the gain falls
+  from 74.8 dB at zero to 66.1 dB at vcm +-0.2 V. Three ways of raising
+  pmid kept them saturated but took the integrators' settling over its
+  rows at tt and ss_cold (design notes, Cascodes out of saturation at ff,
+  125 C and 1.62 V).
+- CI wall time: 72.9 minutes in the sign-off run of section 5 against the
+  30-minute aim. The rows need 421 CPU minutes of whole-circuit transients
+  at that run's 129 to 191 s of CPU per simulated microsecond (about
+  240 minutes at the 84 to 104 s of earlier runs), and the model's planted
   fault repeats the model bench after the rows. A longer maximum step, trtol=14, gear
   integration and device bypass were run and dropped (design notes, Faster
   integration tried and dropped).

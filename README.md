@@ -29,7 +29,7 @@ over -40 to 125 C.
 ## 1. Results
 
 The table below holds the worst figure of each row at each corner from the
-sign-off run of commit d7a1ebe on 2026-12-24 (`.ci/run` on a clean clone,
+sign-off run of commit 4fe83d5 on 2026-12-24 (`.ci/run` on a clean clone,
 SIGNOFF OPEN), with the source of each. The main OTA core is drawn
 (layout/main_ota.py), and every bench that holds it simulates its Magic
 extraction (capacitance only, fingers merged). The other blocks (bias,
@@ -38,23 +38,24 @@ their schematics. The real-number model is compared with the transistors by
 its own bench, the sequencer is checked in Icarus and routed by the stock
 OpenROAD flow, and all four planted faults were caught. In the same run
 signoff/main_ota.toml passed DRC, LVS, pex and its row, loop_margin
-(SIGNOFF PASS). The only row of the macro that misses is the follower
-precharge, and the run took 52.9 minutes against CI's 30-minute aim; both
-are listed in signoff/pending. The datasheet, doc/datasheet.rst, gives the
+(SIGNOFF PASS). The rows of the macro that miss are the follower precharge
+and HD3 at ff, 125 C and 1.62 V (-59.92 dBc against -60 dBc), and the run
+took 72.9 minutes against CI's 30-minute aim; all three are listed in
+signoff/pending. The datasheet, doc/datasheet.rst, gives the
 figures behind each row.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | mismatch | Source |
 |---|---|---|---|---|---|---|---|
 | Passband gain, untrimmed | >= 11.7 and <= 12.3 | dB | 12.03 | 12.04 | 12.01 |  | transistors, OTA core extracted |
 | Passband gain under mismatch, untrimmed | >= 11.7 and <= 12.3 | dB |  |  |  | 12.02 to 12.03 | transistors, OTA core extracted |
-| Cutoff frequency (-3 dB), OTA core extracted | >= 0.97 and <= 1.03 | MHz | 0.9974 | 0.9989 | 0.9996 |  | transistors, OTA core extracted |
-| HD3, fs/64 tone at 800 mVppd output | <= -60 | dBc | -73.69 | -74.16 | -77.89 |  | transistors, OTA core extracted |
-| Input-referred noise to 10 MHz, estimate from .noise | <= 200 | uVrms | 123.6 | 120.8 | 129 |  | transistors, OTA core extracted |
-| Active power | <= 4 | mW | 2.492 |  |  |  | transistors, OTA core extracted |
-| Output error 3 us after power-down release | <= 1 | % | 0.006918 | 0.005595 | 0.006223 |  | transistors, OTA core extracted |
-| Model cutoff against transistors | <= 2 | % | 0.3541 |  |  |  | model against transistors |
+| Cutoff frequency (-3 dB), OTA core extracted | >= 0.97 and <= 1.03 | MHz | 0.9974 | 0.9988 | 0.9996 |  | transistors, OTA core extracted |
+| HD3, fs/64 tone at 800 mVppd output | <= -60 | dBc | -73.71 | -73.74 | -81.05 |  | transistors, OTA core extracted |
+| Input-referred noise to 10 MHz, estimate from .noise | <= 200 | uVrms | 123.6 | 120.9 | 129 |  | transistors, OTA core extracted |
+| Active power | <= 4 | mW | 2.493 |  |  |  | transistors, OTA core extracted |
+| Output error 3 us after power-down release | <= 1 | % | 0.00609 | 0.004306 | 0.002358 |  | transistors, OTA core extracted |
+| Model cutoff against transistors | <= 2 | % | 0.3658 |  |  |  | model against transistors |
 | Rejection of a 4.06 MHz tone against the passband, typical | >= 20 | dB | 23.39 |  |  |  | transistors, OTA core extracted |
-| Rejection of a 4.06 MHz tone against the passband | >= 20 | dB | 23.39 | 23.37 | 23.34 |  | transistors, OTA core extracted |
+| Rejection of a 4.06 MHz tone against the passband | >= 20 | dB | 23.39 | 23.37 | 23.35 |  | transistors, OTA core extracted |
 | Main OTA loop phase margin, worst phase network | >= 60 | deg | 67.7 | 67.82 | 65.63 |  | transistors, OTA core extracted |
 | Main OTA common-mode loop phase margin, worst phase network | >= 45 | deg | 92.44 | 92.88 | 91.91 |  | transistors, OTA core extracted |
 | Auxiliary follower phase margin, worst load | >= 45 | deg | 63.78 | 64.4 | 66.37 |  | transistors, OTA core extracted |
@@ -64,18 +65,19 @@ figures behind each row.
 | Sequencer setup slack, worst of slow and fast | >= 0 | ns | 7.592 |  |  |  | routed sequencer |
 | Sequencer hold slack, worst of slow and fast | >= 0 | ns | 0.167 |  |  |  | routed sequencer |
 | Sequencer routing violations | <= 0 |  | 0 |  |  |  | routed sequencer |
-| Two-tone IM3 at the band edge, model | <= -66 (stretch) | dBc | -101 |  |  |  | model |
-| Power-down current, bench clock running | <= 2 (stretch) | uA |  |  | 0.6886 |  | transistors, OTA core extracted |
-| Share of each integrator's net charge delivered in p2a | >= 50 | % | 91.33 | 107 | 84.51 |  | transistors, OTA core extracted |
-| Sampled value against its settled value in p1, 45 % and 55 % duty | <= 0.1 | % | 0.08833 | 0.08198 | 0.04677 |  | transistors, OTA core extracted |
-| Charge transfer against its settled value in p2, 45 % and 55 % duty | <= 0.1 | % | 0.02139 | 0.0997 | 0.02724 |  | transistors, OTA core extracted |
+| Two-tone IM3 at the band edge, model | <= -66 (stretch) | dBc | -100.4 |  |  |  | model |
+| Power-down current, bench clock running | <= 2 (stretch) | uA |  |  | 0.688 |  | transistors, OTA core extracted |
+| Share of each integrator's net charge delivered in p2a | >= 50 | % | 91.31 | 106.9 | 84.51 |  | transistors, OTA core extracted |
+| Sampled value against its settled value in p1, 45 % and 55 % duty | <= 0.1 | % | 0.08276 | 0.0817 | 0.0347 |  | transistors, OTA core extracted |
+| Charge transfer against its settled value in p2, 45 % and 55 % duty | <= 0.1 | % | 0.02153 | 0.09866 | 0.025 |  | transistors, OTA core extracted |
+| HD3, fs/64 tone at 800 mVppd output, 1.62 V | <= -60 | dBc |  |  | -59.92 |  | transistors, OTA core extracted |
 | Switch on-resistance over vcm +-0.25 V and the input range | <= 600 | ohm | 334.1 | 337.6 | 335.1 |  | transistors, schematic |
 | Switch on-resistance at 125 C over vcm +-0.25 V and the input range | <= 600 | ohm | 425.9 | 527.8 | 335.1 |  | transistors, schematic |
 | Clock ungated after pd falls, supply ramped with pd held | >= 17.5 and <= 18.5 | cycles | 18.03 | 18.04 | 18.02 |  | transistors, kit cells |
 | Integrators released after pd falls, supply ramped with pd held | >= 19.5 and <= 20.5 | cycles | 20.02 | 20.03 | 20.02 |  | transistors, kit cells |
 | ready held low through the supply ramp | <= 0.2 | V | 0.08086 | 0.1058 | 0.05258 |  | transistors, kit cells |
-| Frozen networks: operating point against a transient from it | <= 10 | mV | 9.6e-05 | 0.000583 | 4.4e-05 |  | transistors, OTA core extracted |
-| Noise networks: operating point against a transient from it | <= 10 | mV | 0 | 0.004359 | 0.000321 |  | transistors, OTA core extracted |
+| Frozen networks: operating point against a transient from it | <= 10 | mV | 9.5e-05 | 0.000583 | 4.4e-05 |  | transistors, OTA core extracted |
+| Noise networks: operating point against a transient from it | <= 10 | mV | 0 | 0.004372 | 1e-06 |  | transistors, OTA core extracted |
 | Main OTA input pair tail voltage | >= 0.15 | V | 0.2961 | 0.1644 | 0.4382 |  | transistors, OTA core extracted |
 | Main OTA GBW into its heaviest p1 load | >= 80 | MHz | 97.1 | 108.6 | 82.79 |  | transistors, OTA core extracted |
 | Main OTA DC gain at the ends of the output swing | >= 50 | dB | 77.6 | 73.36 | 76.27 |  | transistors, OTA core extracted |
