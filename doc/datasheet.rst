@@ -130,12 +130,12 @@ While pd is high the bias is off, the clock is stopped ahead of every flop,
 the integrators are held in reset and ready is low. Each integrator's reset
 switch shorts Cint through two transmission gates in series, whose middle
 node is held at vcm while the reset is off, so that the gate on the
-summing-node side has no signal across it. When pd falls the bias
-starts, the sequencer ungates the clock 18 cycles later (0.9 us) and
-releases the integrators and raises ready 2 cycles after that (1.0 us).
-The table below gives the sequencer's outputs by rising clk edges after pd
-falls. A pd pulse at any time, shorter than a cycle included, resets the
-count, stops gclk and lowers ready at once.
+summing-node side has no signal across it. When pd falls the bias starts,
+the sequencer ungates the clock 18 cycles later (0.9 us) and releases the
+integrators and raises ready 2 cycles after that (1.0 us). The table below
+gives the sequencer's outputs by rising clk edges after pd falls. A pd
+pulse at any time, shorter than a cycle included, resets the count, stops
+gclk and lowers ready at once.
 
 ==============  ========  =====  =====
 clk edges       gclk      reset  ready
@@ -162,8 +162,8 @@ merged), and the bias, switches, followers, clock generator and sequencer
 model bench, the sequencer's from Icarus and the flow's from the routed
 sequencer. Two rows are not met, and are listed in signoff/pending: the
 follower precharge, and HD3 at ff, 125 C and 1.62 V (hd3_low_supply_hot,
-the ff_hot column), which fails at -59.92 dBc against -60 dBc. The two stretch rows, IM3 on the model and the power-down
-current, are met.
+the ff_hot column), which fails at -59.92 dBc against -60 dBc. The two
+stretch rows, IM3 on the model and the power-down current, are met.
 
 .. list-table::
    :header-rows: 1
@@ -684,15 +684,14 @@ which LVS must catch.
 9. Power-down current
 =====================
 
-Current of each block with pd high and the bench clock running, at
-ff_hot, from ``make powerdown`` (sweeps/powerdown.py, which gives every
-block its own supply sense source; run of commit 217d012 on 2026-12-24,
-when each integrator reset switch was one gate, main OTA core extracted,
-every other block on its schematic). Currents are
-averages from 0.5 to 1.5 us, in uA, positive into a block from vdd and out
-of it into vss. The whole macro with the bench ADC's switches draws
-0.685 uA, within the 2 uA stretch row; the sequencer's and the clock
-generator's leakage make 0.52 uA of it.
+Current of each block with pd high and the bench clock running, at ff_hot,
+from ``make powerdown`` (sweeps/powerdown.py, which gives every block its
+own supply sense source; run of commit 217d012 on 2026-12-24, when each
+integrator reset switch was one gate, main OTA core extracted, every other
+block on its schematic). Currents are averages from 0.5 to 1.5 us, in uA,
+positive into a block from vdd and out of it into vss. The whole macro with
+the bench ADC's switches draws 0.685 uA, within the 2 uA stretch row; the
+sequencer's and the clock generator's leakage make 0.52 uA of it.
 
 .. list-table::
    :header-rows: 1
@@ -775,25 +774,25 @@ generator's leakage make 0.52 uA of it.
 
 ``make crossings`` (sweeps/crossings.py with sweeps/crossings.toml) runs
 each block's shortest bench and the whole-circuit step and distortion
-benches at ss, 125 C,
-1.62 V (ss_hot_1v62), ff, 125 C, 1.62 V (ff_hot_1v62), ss, -40 C, 1.62 V
-with low resistors and capacitors (ss_cold_low_rc), and ff, 125 C, 1.98 V
-with high ones (ff_hot_high_rc), by ``signoff sim`` with no mismatch (main
-OTA core extracted, every other block on its schematic). Each cell holds
-the worst figure of the row at that crossing and its verdict. The two HD3
-rows come from the distortion bench at commit 4fe83d5, where
-hd3_low_supply_hot sets the supply to 1.62 V and vcm to 0.81 V at each
-crossing, and every other row from the run of commit 217d012 on 2026-12-24,
-when each integrator reset switch was one gate. hd3_low_supply_hot was not
-run at ff_hot_high_rc (ff, 125 C and 1.62 V with high passives there): its
-run was stopped to leave the machine to the sign-off run.
-HD3 is met at every crossing that was run. The misses
-are listed in signoff/pending and are not mended yet: the main OTA's GBW
-falls 0.8 % short at 125 C and 1.62 V on its bench, which feeds it an ideal
-10 uA; the follower's precharge misses as it does at tt and ff_hot; and the
+benches at ss, 125 C, 1.62 V (ss_hot_1v62), ff, 125 C, 1.62 V
+(ff_hot_1v62), ss, -40 C, 1.62 V with low resistors and capacitors
+(ss_cold_low_rc), and ff, 125 C, 1.98 V with high ones (ff_hot_high_rc), by
+``signoff sim`` with no mismatch (main OTA core extracted, every other
+block on its schematic). Each cell holds the worst figure of the row at
+that crossing and its verdict. The two HD3 rows come from the distortion
+bench at commit 4fe83d5, where hd3_low_supply_hot sets the supply to 1.62 V
+and vcm to 0.81 V at each crossing, and every other row from the run of
+commit 217d012 on 2026-12-24, when each integrator reset switch was one
+gate. hd3_low_supply_hot was not run at ff_hot_high_rc (ff, 125 C and 1.62
+V with high passives there): its run was stopped to leave the machine to
+the sign-off run. HD3 is met at every crossing that was run. The misses are
+listed in signoff/pending and are not mended yet: the main OTA's GBW falls
+0.8 % short at 125 C and 1.62 V on its bench, which feeds it an ideal 10
+uA; the follower's precharge misses as it does at tt and ff_hot; and the
 integrators' settling rows miss at three crossings each, with errors that
 grow with the output level at 125 C and 1.62 V, and that shrink with a
-longer phase at ff_hot with high passives. Gain and cutoff are met at every crossing.
+longer phase at ff_hot with high passives. Gain and cutoff are met at every
+crossing.
 
 .. list-table::
    :header-rows: 1
@@ -946,12 +945,12 @@ longer phase at ff_hot with high passives. Gain and cutoff are met at every cros
 on the project and on a copy patched by sweeps/assist_off.patch, whose
 assisting capacitors are never connected to the integrator outputs (run of
 commit 217d012 on 2026-12-24, when each integrator reset switch was one
-gate, main OTA core extracted). With the assist
-off the shares fall to about 1 %, settle_p2 reads 0.0951 % against
-0.0997 % assisted, settle_p1 0.089 % against 0.082 %, and HD3 -74.59
-against -74.16 dBc. At ss_cold, with the present main OTA, the assist gains
-0.007 % of settle_p1 and costs 0.005 % of settle_p2 and 0.4 dB of HD3: it
-does not carry the settling there.
+gate, main OTA core extracted). With the assist off the shares fall to
+about 1 %, settle_p2 reads 0.0951 % against 0.0997 % assisted, settle_p1
+0.089 % against 0.082 %, and HD3 -74.59 against -74.16 dBc. At ss_cold,
+with the present main OTA, the assist gains 0.007 % of settle_p1 and costs
+0.005 % of settle_p2 and 0.4 dB of HD3: it does not carry the settling
+there.
 
 .. list-table::
    :header-rows: 1
@@ -998,10 +997,11 @@ does not carry the settling there.
 ================================
 
 ``make hd3-amplitude`` runs the distortion bench at tt with the input
-amplitude swept, by ``signoff sim`` with no mismatch (run of commit
-1c8a7db on 2026-12-24, when each integrator reset switch was one gate,
-main OTA core extracted, every other block on its schematic). HD3 rises by about 2 dB for each dB of output, as a cubic term
-does, and stays 10 dB inside the limit at 1000 mVppd.
+amplitude swept, by ``signoff sim`` with no mismatch (run of commit 1c8a7db
+on 2026-12-24, when each integrator reset switch was one gate, main OTA
+core extracted, every other block on its schematic). HD3 rises by about 2
+dB for each dB of output, as a cubic term does, and stays 10 dB inside the
+limit at 1000 mVppd.
 
 ======================  =======  =======  =======  =======
 Output (mVppd)          400.1    599.9    799.6    999.1
@@ -1050,8 +1050,8 @@ ff_hot      ff       1.98 V  125 C   low      0.99 V  1.10 V
 ==========  =======  ======  ======  =======  ======  =======
 
 Row hd3_low_supply_hot runs the distortion bench at ff_hot with the supply
-at 1.62 V and vcm at 0.81 V, the corner where the switches leak most and
-the main OTA's cascodes have the least headroom.
+at 1.62 V and vcm at 0.81 V, the corner where the switches' native devices
+leak most and the main OTA's cascodes have the least headroom.
 
 Each bench is a plain ngspice deck in benches/. The whole-circuit benches
 (step, distortion, function, wakeup) run the macro with the sequencer as kit
@@ -1068,37 +1068,37 @@ periodic noise analysis.
 Run time, from the same run (ngspice's analysis time from ``rusage all``,
 one thread a run; scripts/run_times.py):
 
-=============  ============  ==============  =================  ========
-Bench          Run           Simulated (us)  Analysis CPU (s)   s per us
-=============  ============  ==============  =================  ========
-step           ff_hot        4.7             845                180
-step           ss_cold       4.7             884                188
-step           tt            4.7             813                173
-step           tt_sample_1   4.7             854                182
-step           tt_sample_10  4.7             728                155
-step           tt_sample_2   4.7             819                174
-step           tt_sample_3   4.7             842                179
-step           tt_sample_4   4.7             826                176
-step           tt_sample_5   4.7             818                174
-step           tt_sample_6   4.7             767                163
-step           tt_sample_7   4.7             725                154
-step           tt_sample_8   4.7             679                144
-step           tt_sample_9   4.7             740                157
-distortion     ff_hot        9.5             1624               171
-distortion     ff_hot_vcm_0.81_vdd_1.62  9.5             1229               129
-distortion     ss_cold       9.5             1806               190
-distortion     tt            9.5             1624               171
-function       ff_hot        5.4             776                144
-function       ss_cold       5.4             989                183
-function       tt            5.4             1029               191
-wakeup         ff_hot        6.5             1115               172
-wakeup         ss_cold       6.5             1239               191
-wakeup         tt            6.5             1201               185
-integrator     ff_hot        1.15            554                482
-integrator     ss_cold       1.15            648                563
-integrator     tt            1.15            605                526
-model          tt            2.56            455                178
-=============  ============  ==============  =================  ========
+=============  ==========================  ==============  =================  ========
+Bench          Run                         Simulated (us)  Analysis CPU (s)   s per us
+=============  ==========================  ==============  =================  ========
+step           ff_hot                      4.7             845                180
+step           ss_cold                     4.7             884                188
+step           tt                          4.7             813                173
+step           tt_sample_1                 4.7             854                182
+step           tt_sample_10                4.7             728                155
+step           tt_sample_2                 4.7             819                174
+step           tt_sample_3                 4.7             842                179
+step           tt_sample_4                 4.7             826                176
+step           tt_sample_5                 4.7             818                174
+step           tt_sample_6                 4.7             767                163
+step           tt_sample_7                 4.7             725                154
+step           tt_sample_8                 4.7             679                144
+step           tt_sample_9                 4.7             740                157
+distortion     ff_hot                      9.5             1624               171
+distortion     ff_hot_vcm_0.81_vdd_1.62    9.5             1229               129
+distortion     ss_cold                     9.5             1806               190
+distortion     tt                          9.5             1624               171
+function       ff_hot                      5.4             776                144
+function       ss_cold                     5.4             989                183
+function       tt                          5.4             1029               191
+wakeup         ff_hot                      6.5             1115               172
+wakeup         ss_cold                     6.5             1239               191
+wakeup         tt                          6.5             1201               185
+integrator     ff_hot                      1.15            554                482
+integrator     ss_cold                     1.15            648                563
+integrator     tt                          1.15            605                526
+model          tt                          2.56            455                178
+=============  ==========================  ==============  =================  ========
 
 The whole-circuit runs, the model bench's transistor step among them, took
 129 to 191 s of CPU per simulated microsecond with the extracted core, the

@@ -125,8 +125,9 @@ vcm while the reset is off (circuits/reset_switch.sp), which keeps the
 capacitance that the summing node and the output saw and sends the leakage
 into vcm. With it the integrator bench on the extracted core reads
 settle_p1 0.083 % and settle_p2 0.022 % at tt, and 0.082 and 0.099 % at
-ss_cold, against 0.088, 0.021, 0.082 and 0.0997 % before. The distortion
-bench at ff, 125 C and 1.62 V then reads -59.92 dBc, 0.08 dB short of the
+ss_cold (sign-off run of commit 4fe83d5), against 0.088, 0.021, 0.082 and
+0.0997 % in the sign-off run of commit d7a1ebe. The distortion bench at ff,
+125 C and 1.62 V reads -59.92 dBc in the same run, 0.08 dB short of the
 row, and the main OTA's cascode headroom (4.10) sets the rest: on the
 schematic core with the LVT-pair reset switches HD3 read -65.6 dBc with the
 present pmid and -80.8 dBc with pmid raised by a 4/1 device.
@@ -269,14 +270,15 @@ merged back into one multi-finger instance after extraction
 and Magic's capacitance.
 
 4.10 Cascodes out of saturation at ff, 125 C and 1.62 V
-------------------------------------------------------
+-------------------------------------------------------
 
 At ff, 125 C and 1.62 V the 1.5/1 triode device puts pmid 0.51 V under
 vdd, 0.27 V more than the folding sources need, and leaves each PMOS
 cascode 0.13 V of drain-source voltage against its 0.21 V saturation
-voltage with the output at 1.00 V. On the main_ota bench at that corner the
-gain falls from 74.8 dB to 66.1 dB with the outputs at vcm +-0.2 V
-(extracted core), and in the whole circuit the summing-node error at the
+voltage with the output at 1.00 V (DC run of the schematic core). On the
+main_ota bench at that corner the gain falls from 74.8 dB to 66.1 dB with
+the outputs at vcm +-0.2 V (``signoff sim`` at commit 894fd94, extracted
+core), and in the whole circuit the summing-node error at the
 end of p2 has a cubic part of 1.58 mV at the 380 mV peak output (schematic
 core). Raising pmid alone left HD3 there at -53.8 dBc (3/1 and 4/1 devices,
 and 4/1 with 50 um cascodes), because the reset switches set it (2.5).
