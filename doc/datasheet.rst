@@ -146,6 +146,10 @@ pd high         stopped   high   low
 20 onwards      running   low    high
 ==============  ========  =====  =====
 
+The counts hold when pd falls while clk is high. When it falls while clk is
+low, each step comes one edge later: gclk runs from edge 19 and ready rises
+at edge 21.
+
 The output is within 1 % of its settled value 3 us after pd falls (wakeup
 row in the characteristics).
 
