@@ -12,6 +12,8 @@
 * node's offset from vcm across it.
 xa   a    mid  on   onb  vdd vss tgate
 xb   mid  b    on   onb  vdd vss tgate
+
+* Middle node to vcm, minimum size as it carries only the leakage
 xhold mid onb  vcm  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends reset_switch
